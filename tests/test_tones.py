@@ -1,0 +1,180 @@
+# ---------------------------------------------------------------------------
+# test_tones.py -- known-answer tests of the tone measurements
+# ---------------------------------------------------------------------------
+import math
+import os
+import random
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import tones  # noqa: E402
+
+SCRIPT = os.path.join(HERE, "..", "benches", "tones.py")
+CASES = os.path.join(HERE, "cases")
+
+
+def uneven_grid(stop, step, seed):
+    rng = random.Random(seed)
+    times = [0.0]
+    while times[-1] < stop:
+        times.append(min(stop, times[-1] + step * rng.uniform(0.5, 1.5)))
+    return times
+
+
+def write_wrdata(path, times, *vectors):
+    with open(path, "w") as handle:
+        for k, t in enumerate(times):
+            handle.write(" ".join(f"{t:.15e} {v[k]:.15e}" for v in vectors) + "\n")
+
+
+def run_script(*args):
+    return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
+
+
+def figures(stdout):
+    result = {}
+    for line in stdout.splitlines():
+        name, value = line.split("=")
+        result[name.strip()] = float(value)
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Projection
+# ---------------------------------------------------------------------------
+
+class Projection(unittest.TestCase):
+    def test_two_tones_are_separated(self):
+        times = uneven_grid(200e-9, 2e-12, 1)
+        values = [0.3 * math.cos(2 * math.pi * 5.2e9 * t + 0.4)
+                  + 0.003 * math.sin(2 * math.pi * 3.5e9 * t) + 0.1 for t in times]
+        wanted = tones.tone_amplitude(times, values, 5.2e9, 100e-9, 200e-9)
+        image = tones.tone_amplitude(times, values, 3.5e9, 100e-9, 200e-9)
+        self.assertAlmostEqual(wanted, 0.3, delta=0.3e-3)
+        self.assertAlmostEqual(image, 0.003, delta=0.03e-3)
+
+    def test_mean_of_ramp(self):
+        times = uneven_grid(100e-9, 1e-9, 2)
+        values = [t * 1e9 for t in times]
+        self.assertAlmostEqual(tones.mean(times, values, 20e-9, 60e-9), 40.0, places=6)
+
+    def test_window_outside_data_fails(self):
+        times = [0.0, 1e-9, 2e-9]
+        with self.assertRaises(tones.DataError):
+            tones.tone_amplitude(times, [0, 1, 0], 1e9, 0.0, 3e-9)
+
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+
+class Settling(unittest.TestCase):
+    def test_late_dip_counts(self):
+        envelope = [(10, 0.1), (20, 1.0), (30, 0.5), (40, 1.0), (50, 1.0)]
+        self.assertEqual(tones.settling_time(envelope, 1.0, 1.0), 40)
+
+    def test_early_dip_does_not(self):
+        envelope = [(10, 0.5), (20, 1.0), (30, 1.0), (40, 1.0), (50, 1.0)]
+        self.assertEqual(tones.settling_time(envelope, 1.0, 1.0), 20)
+
+    def test_overshoot_counts(self):
+        envelope = [(10, 1.5), (20, 1.0), (30, 1.0)]
+        self.assertEqual(tones.settling_time(envelope, 1.0, 1.0), 20)
+
+    def test_never_settles_fails(self):
+        with self.assertRaises(tones.DataError):
+            tones.settling_time([(10, 1.0), (20, 0.5)], 1.0, 1.0)
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+class WakeupScript(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "wakeup.txt")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def make(self, wanted, image, turn_on):
+        times = uneven_grid(1.0e-6, 9e-12, 3)
+        output, power = [], []
+        for t in times:
+            gain = min(1.0, max(0.0, (t - turn_on) / 50e-9))
+            output.append(gain * (wanted * math.sin(2 * math.pi * 5.2e9 * t)
+                                  + image * math.sin(2 * math.pi * 3.5e9 * t)))
+            power.append(0.012 * gain)
+        write_wrdata(self.path, times, output, power)
+
+    def test_known_answer(self):
+        self.make(0.2, 0.002, 400e-9)
+        result = run_script("wakeup", self.path, "--enable-ns", "100")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = figures(result.stdout)
+        self.assertAlmostEqual(values["rejection_db"], 40.0, delta=0.05)
+        self.assertAlmostEqual(values["power_mw"], 12.0, delta=0.01)
+        # full gain at 450 ns, within 1 dB from 400 + 0.891 * 50 = 444.6 ns, so the 450 ns window end
+        self.assertAlmostEqual(values["wakeup_us"], 0.35, delta=1e-6)
+
+    def test_swapped_tones_give_negative_rejection(self):
+        self.make(0.002, 0.2, 400e-9)
+        values = figures(run_script("wakeup", self.path, "--enable-ns", "100").stdout)
+        self.assertAlmostEqual(values["rejection_db"], -40.0, delta=0.05)
+
+    def test_missing_file_fails(self):
+        result = run_script("wakeup", os.path.join(self.folder.name, "none.txt"), "--enable-ns", "100")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_garbled_file_fails(self):
+        result = run_script("wakeup", os.path.join(CASES, "wakeup_garbled.txt"), "--enable-ns", "100")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_short_file_fails(self):
+        result = run_script("wakeup", os.path.join(CASES, "wakeup_one_column.txt"), "--enable-ns", "100")
+        self.assertNotEqual(result.returncode, 0)
+
+
+class Iip3Script(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "iip3.txt")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def make(self, lower, upper):
+        times = uneven_grid(200e-9, 9e-12, 4)
+        output = [0.1 * (math.sin(2 * math.pi * 5.20e9 * t) + math.sin(2 * math.pi * 5.22e9 * t))
+                  + lower * math.sin(2 * math.pi * 5.18e9 * t)
+                  + upper * math.sin(2 * math.pi * 5.24e9 * t) for t in times]
+        write_wrdata(self.path, times, output)
+
+    def iip3(self):
+        result = run_script("iip3", self.path, "--input-dbm", "-30")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return figures(result.stdout)["iip3_dbm"]
+
+    def test_worst_product_lower(self):
+        # 40 dB below the tones, so IIP3 = -30 + 20
+        self.make(0.001, 0.0001)
+        self.assertAlmostEqual(self.iip3(), -10.0, delta=0.02)
+
+    def test_worst_product_upper(self):
+        self.make(0.0001, 0.001)
+        self.assertAlmostEqual(self.iip3(), -10.0, delta=0.02)
+
+    def test_missing_file_fails(self):
+        result = run_script("iip3", os.path.join(self.folder.name, "none.txt"), "--input-dbm", "-30")
+        self.assertNotEqual(result.returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

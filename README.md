@@ -1,0 +1,90 @@
+<!-- ----------------------------------------------------------------------- -->
+<!-- README.md -- Zanotch image-reject LNA macro                             -->
+<!-- ----------------------------------------------------------------------- -->
+
+# Zanotch
+
+Zanotch is a 5.2 GHz image-reject low-noise amplifier hard macro in IHP
+SG13G2 for an 802.11a superheterodyne receiver with a 0.85 GHz IF and a
+low-side LO, so the image lies at 3.5 GHz. One npn13G2 cascode amplifies the
+wanted band into the mixer. A series LC trap on the cascode node sinks the
+image current before it reaches the common-base device, and a cross-coupled
+sg13_lv pair cancels most of the trap coil's loss. A 7-bit cap_cmim bank
+places the notch and a 5-bit current DAC sets the pair's negative
+resistance; both are static trim pins. A SystemVerilog sequencer, clocked at
+40 MHz, brings up the bias, then the load supply, then the pair, and takes
+them down in reverse order. The nearest published design is the cascode with
+a loss-cancelled notch in "Design of a Low-Noise Amplifier for 802.11a"
+(sections 1.2, 1.3 and 2).
+
+## 1. Block diagram
+
+The signal path is shown below. Coils are lumped models (Q = 10 at 5.2 GHz)
+outside the drawn core.
+
+```
+  vcc --[header, slow gate]-- vcc_sw --[Lload 0.6 nH]-- Q2 col --||-- rf_out (mixer: 1 kOhm || 200 fF)
+                                 |                        |
+                           pull-down in PD        Q2 base = vcc - 0.16 V
+  rf_in --[LB 3.55 nH]--||-- Q1 base                      |
+   pad, ESD      ballast from mirror         cas = Q1 col = Q2 emitter
+  Q1 emitter --[LE 0.1 nH]-- vss                          |
+                                                         C_a
+                                                          |
+                      negr_pair across x-y       x --[Ltrap 1 nH]-- y
+                      current from vdd,                           |
+                      reference from the vcc bias          C_b = fixed + 7-bit bank
+                                                                 |
+                                                                vss
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Ports
+
+The macro's ports are listed below. Logic inputs are 1.2 V CMOS levels.
+
+| Port | Direction | Description |
+|---|---|---|
+| rf_in | input | RF input pad, 50 Ohm source |
+| rf_out | output | to the mixer input, AC coupled |
+| vcc, vdd, vss | supply | 1.8 V (cascode, bias, level shifters), 1.2 V (pair, trim, logic), ground |
+| clk | input | 40 MHz sequencer clock. It must run while enable is high and for at least 12 cycles after enable falls, or the amplifier stays on |
+| rst_n | input | asynchronous reset, active low, clears every enable at once |
+| enable | input | asynchronous, 1 turns the amplifier on |
+| cap_trim[6:0] | input | static notch capacitor code |
+| tail_trim[4:0] | input | static pair current code |
+| ready | output | asserted once the notch is enabled and settled |
+
+## 4. Use
+
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with
+XSPICE and OSDI, xschem, Icarus Verilog, Yosys with read_slang and the
+`signoff` command. `signoff` is the project's sign-off tool. It judges every
+figure against the locked limits of the specification, and only a run whose
+last line reads SIGNOFF PASS is signed off.
+
+```
+make sim     # every bench at tt, then the table of results
+make test    # build from source, unit tests, signoff run on signoff/*.toml, open items
+```
+
+`.ci/run` installs what it needs and calls `make test`.
+
+## 5. Verification
+
+Each bench is a plain ngspice deck in `benches/`, run by `signoff` at the five
+corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot). The ac
+and stability benches also run 10 fixed-seed mismatch samples at tt. Every
+bench that needs a trimmed part first runs the trim search in its own
+`.control` block. The wakeup bench runs the sequencer from `rtl/` in Icarus
+through d_cosim, and its outputs pass kit buffer cells at transistor level.
+The pd bench runs the sequencer synthesised by Yosys to kit cells, at
+transistor level with clk running.
+
+SIGNOFF_TIME
+
+Rows not met yet, and parts of the specification not built yet, are listed
+in `signoff/pending`, which `make test` prints.
