@@ -87,6 +87,7 @@ echo "vce_q1_reset_v = $&q1_reset"
 echo "vce_q2_reset_v = $&q2_reset"
 echo "vce_bias_reset_v = $&bias_reset"
 let worst = max(max(q1_reset, q2_reset), bias_reset)
+echo "vce_reset_max_v = $&worst"
 let worst = max(max(worst, $q1_normal), max($q2_normal, $bias_normal))
 echo "vce_max_v = $&worst"
 .endc

@@ -94,8 +94,8 @@ was eased for any of them.
      - The bias cell holds both bases up until vcc_sw has fallen, through an
        inverter of vcc_sw that gates a reference switch in parallel with the
        normal one and a series device in each base pull-down.
-     - swing bench, second transient with every enable falling at once
-       (vce_q1_reset_v, vce_q2_reset_v and vce_max_v)
+     - swing bench, second transient with every enable falling at once,
+       held by the project's own row vce_reset_from_on and by vce_max
    * - C2
      - The sequencer's own clock runs only while needed. If clk stops right
        after enable falls, the power-down sequence never finishes and the
