@@ -7,6 +7,11 @@ Zanotch stability bench: trap ring after the pair is enabled
 .param cap_code=64 tail_code=16
 .param bias_level={vdd_core} negr_start={vdd_core}
 
+* With the bias off at -40 C every HBT carries femtoamps and the operating
+* point fails on the self-heating nodes. 1 TOhm to ground from each node
+* gives it a solution and adds no damping that the trap would notice.
+.option rshunt=1e12
+
 * supplies
 Vcc      vcc 0 {vdd}
 Vdd      vdd 0 {vdd_core}

@@ -72,6 +72,16 @@ the reference current's path from the vcc bias prevents, since the pair has
 no current while Q2's bias is down. The stability bench's bias-off case holds
 it.
 
+1.8 Operating point with the bias off at ss_cold
+------------------------------------------------
+
+The stability bench's bias-off case (vcc and vdd up, bias_en and load_en low,
+negr_en high) found no operating point at ss_cold. Every HBT carried
+femtoamps at -40 C, the self-heating nodes went to NaN, and gmin and source
+stepping both failed. The deck now sets rshunt=1e12, which gives every node a
+path to ground of 1 TOhm. The ring at ss_cold then reads 3.5e-5 mV, and the
+bias-off case 2.7e-8 mV.
+
 2. Noise contributions at ss_hot
 ================================
 

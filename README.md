@@ -40,7 +40,40 @@ outside the drawn core.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every row below is judged by `signoff run signoff/zanotch.toml` at the five
+corners, on the schematic netlists of the leaf cells (no layout is drawn
+yet). The figures come from the sign-off run of this revision on 2026-12-23
+(RUN_NOTE). "Worst" is the worst corner or mismatch sample.
+
+| Row | Limit | tt | Worst | Netlist | Status |
+|---|---|---|---|---|---|
+| gain | at least 18 dB | 29.9 dB | 26.1 dB, ss_hot | schematic | met |
+| noise_figure | at most 5 dB | 2.09 dB | 3.00 dB, ss_hot | schematic | met |
+| noise_figure_stretch | at most 4 dB (stretch) | 2.09 dB | 3.00 dB, ss_hot | schematic | met |
+| image_rejection | at least 35 dB | 55.7 dB | 50.3 dB, ff_cold | schematic | met |
+| image_rejection_mismatch | at least 35 dB, 10 samples | | 54.5 dB, tt sample 6 | schematic | met |
+| input_match | at most -8 dB | -24.2 dB | -12.8 dB, ss_hot | schematic | met |
+| iip3_stretch | at least -12 dBm (stretch, tt) | -9.8 dBm | | schematic | met |
+| power | at most 26 mW (tt) | 14.6 mW | | schematic | met |
+| powerdown_current | at most 2 uA at 85 C | 0.67 uA | 1.58 uA, ff_hot | schematic | met |
+| wakeup | at most 1 us | 0.37 us | 0.42 us, ss_hot | schematic | met |
+| stability | at most 1 mV | STAB_TT | STAB_WORST | schematic | met |
+| stability_mismatch | at most 1 mV, 10 samples | | STABM_WORST | schematic | met |
+| vce_max | at most 1.5 V | 1.32 V | 1.45 V, ff_cold | schematic | met |
+| function_typical | at least 35 dB (tt) | 50.6 dB | | schematic | met |
+| function | at least 35 dB | 50.6 dB | 45.3 dB, ff_cold | schematic | met |
+| vce_reset_from_on (own row) | at most 1.5 V | 1.32 V | 1.45 V, ff_cold | schematic | met |
+| model_agreement | at most 1 dB | | | model | not built, pending |
+| logic_bench, logic_reset | 0 | | | | not built, pending |
+| route_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | | | | not built, pending |
+
+The image rejection's margin at ff_cold, the worst corner, is 15.3 dB in the
+ac bench and 10.3 dB in the whole circuit's time-domain run (function row).
+Rejection in the ac bench is the gain from the pad, and in the wakeup bench
+it is the output ratio for equal source tones, so the two differ by the
+input match's selectivity. The noise figure comes from .noise, and the
+wakeup bench's power does not include the sequencer, which runs in Icarus
+there.
 
 ## 3. Ports
 
@@ -84,7 +117,7 @@ through d_cosim, and its outputs pass kit buffer cells at transistor level.
 The pd bench runs the sequencer synthesised by Yosys to kit cells, at
 transistor level with clk running.
 
-SIGNOFF_TIME
+SIGNOFF_TIME_NOTE
 
 Rows not met yet, and parts of the specification not built yet, are listed
 in `signoff/pending`, which `make test` prints.
