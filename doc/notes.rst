@@ -154,3 +154,52 @@ differ by the input match's own selectivity.
 
 The swing bench also runs at reltol=1e-3. Its vce_max_v at tt was 1.3223 V
 at 1e-4 and 1.3218 V at 1e-3, and its run time fell from 304 s to 182 s.
+
+4. Crossing corners
+===================
+
+The ac bench, the shortest bench that holds every analog block, was run once
+outside CI at five crossings of the specification's ranges. Each run is the
+deck that signoff wrote for tt, with its model corners, temperature and
+supplies changed by hand. The table below gives the trimmed figures. Every
+one meets its row. The other benches were not run at these crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing (MOS, passives, HBT, temperature, vcc, vdd)
+     - Codes (cap, tail)
+     - gain_db
+     - rejection_db
+     - s11_db
+     - nf_db
+   * - ff, bcs, bcs, 85 C, 1.71 V, 1.14 V
+     - 113, 19
+     - 28.3
+     - 54.2
+     - -16.7
+     - 2.23
+   * - ss, bcs, bcs, -40 C, 1.71 V, 1.14 V
+     - 112, 19
+     - 29.1
+     - 51.5
+     - -15.1
+     - 1.43
+   * - ff, wcs, wcs, 85 C, 1.89 V, 1.26 V
+     - 29, 23
+     - 26.3
+     - 55.5
+     - -13.8
+     - 2.95
+   * - ss, wcs, wcs, -40 C, 1.89 V, 1.26 V
+     - 29, 19
+     - 27.9
+     - 53.5
+     - -16.3
+     - 1.85
+   * - ss, bcs, wcs, -40 C, 1.71 V, 1.14 V
+     - 113, 18
+     - 28.2
+     - 56.7
+     - -18.6
+     - 1.77

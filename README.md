@@ -11,7 +11,7 @@ wanted band into the mixer. A series LC trap on the cascode node sinks the
 image current before it reaches the common-base device, and a cross-coupled
 sg13_lv pair cancels most of the trap coil's loss. A 7-bit cap_cmim bank
 places the notch and a 5-bit current DAC sets the pair's negative
-resistance; both are static trim pins. A SystemVerilog sequencer, clocked at
+resistance. Both are static trim pins. A SystemVerilog sequencer, clocked at
 40 MHz, brings up the bias, then the load supply, then the pair, and takes
 them down in reverse order. The nearest published design is the cascode with
 a loss-cancelled notch in "Design of a Low-Noise Amplifier for 802.11a"
@@ -43,7 +43,7 @@ outside the drawn core.
 Every row below is judged by `signoff run signoff/zanotch.toml` at the five
 corners, on the schematic netlists of the leaf cells (no layout is drawn
 yet). The figures come from the sign-off run of this revision on 2026-12-23
-(RUN_NOTE). "Worst" is the worst corner or mismatch sample.
+(`.ci/run` from a clean clone, SIGNOFF OPEN). "Worst" is the worst corner or mismatch sample.
 
 | Row | Limit | tt | Worst | Netlist | Status |
 |---|---|---|---|---|---|
@@ -55,10 +55,10 @@ yet). The figures come from the sign-off run of this revision on 2026-12-23
 | input_match | at most -8 dB | -24.2 dB | -12.8 dB, ss_hot | schematic | met |
 | iip3_stretch | at least -12 dBm (stretch, tt) | -9.8 dBm | | schematic | met |
 | power | at most 26 mW (tt) | 14.6 mW | | schematic | met |
-| powerdown_current | at most 2 uA at 85 C | 0.67 uA | 1.58 uA, ff_hot | schematic | met |
+| powerdown_current | at most 2 uA at 85 C | 0.67 uA | 1.58 uA, ff at 85 C | schematic | met |
 | wakeup | at most 1 us | 0.37 us | 0.42 us, ss_hot | schematic | met |
-| stability | at most 1 mV | STAB_TT | STAB_WORST | schematic | met |
-| stability_mismatch | at most 1 mV, 10 samples | | STABM_WORST | schematic | met |
+| stability | at most 1 mV | 1.4e-5 mV | 4.4e-5 mV, ss_hot | schematic | met |
+| stability_mismatch | at most 1 mV, 10 samples | | 1.9e-5 mV, tt sample 8 | schematic | met |
 | vce_max | at most 1.5 V | 1.32 V | 1.45 V, ff_cold | schematic | met |
 | function_typical | at least 35 dB (tt) | 50.6 dB | | schematic | met |
 | function | at least 35 dB | 50.6 dB | 45.3 dB, ff_cold | schematic | met |
@@ -117,7 +117,11 @@ through d_cosim, and its outputs pass kit buffer cells at transistor level.
 The pd bench runs the sequencer synthesised by Yosys to kit cells, at
 transistor level with clk running.
 
-SIGNOFF_TIME_NOTE
+That whole sign-off, `.ci/run` from a clean clone with one planted-fault
+rerun, took 746 s on 8 cores on 2026-12-23, of which the spec check took
+720 s. This bounds the work at about 96 CPU-minutes, so a 2-core machine is
+expected to need about 45 minutes, above the 30-minute aim. The wakeup bench
+is the longest run (about 7 minutes at tt and 10 at ss_hot).
 
 Rows not met yet, and parts of the specification not built yet, are listed
 in `signoff/pending`, which `make test` prints.
