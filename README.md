@@ -118,9 +118,10 @@ The pd bench runs the sequencer synthesised by Yosys to kit cells, at
 transistor level with clk running.
 
 That whole sign-off, `.ci/run` from a clean clone with one planted-fault
-rerun, took 746 s on 8 cores on 2026-12-23, of which the spec check took
-720 s. This bounds the work at about 96 CPU-minutes, so a 2-core machine is
-expected to need about 45 minutes, above the 30-minute aim. The wakeup bench
+rerun, took 746 s and 876 s in two runs on 8 cores on 2026-12-23, of which
+the spec check took 720 s and 842 s. This bounds the work at about 110
+CPU-minutes, so a 2-core machine is expected to need about 55 minutes, above
+the 30-minute aim. The wakeup bench
 is the longest run (about 7 minutes at tt and 10 at ss_hot).
 
 Rows not met yet, and parts of the specification not built yet, are listed
