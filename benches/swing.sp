@@ -86,9 +86,9 @@ echo "vce_bias_normal_v = $bias_normal"
 echo "vce_q1_reset_v = $&q1_reset"
 echo "vce_q2_reset_v = $&q2_reset"
 echo "vce_bias_reset_v = $&bias_reset"
-let worst = max(max(q1_reset, q2_reset), bias_reset)
-echo "vce_reset_max_v = $&worst"
-let worst = max(max(worst, $q1_normal), max($q2_normal, $bias_normal))
+let reset_worst = max(max(q1_reset, q2_reset), bias_reset)
+let worst = max(max(reset_worst, $q1_normal), max($q2_normal, $bias_normal))
+echo "vce_reset_max_v = $&reset_worst"
 echo "vce_max_v = $&worst"
 .endc
 .end

@@ -42,8 +42,10 @@ outside the drawn core.
 
 Every row below is judged by `signoff run signoff/zanotch.toml` at the five
 corners, on the schematic netlists of the leaf cells (no layout is drawn
-yet). The figures come from the sign-off run of this revision on 2026-12-23
-(`.ci/run` from a clean clone, SIGNOFF OPEN). "Worst" is the worst corner or mismatch sample.
+yet). The figures come from the clean-clone `.ci/run` of 2026-12-23 that
+ended SIGNOFF OPEN in 876 s, and an earlier one gave the same figures. Every
+figure is from the schematic. "Worst" is the worst corner or mismatch
+sample.
 
 | Row | Limit | tt | Worst | Netlist | Status |
 |---|---|---|---|---|---|
@@ -121,8 +123,8 @@ That whole sign-off, `.ci/run` from a clean clone with one planted-fault
 rerun, took 746 s and 876 s in two runs on 8 cores on 2026-12-23, of which
 the spec check took 720 s and 842 s. This bounds the work at about 110
 CPU-minutes, so a 2-core machine is expected to need about 55 minutes, above
-the 30-minute aim. The wakeup bench
-is the longest run (about 7 minutes at tt and 10 at ss_hot).
+the 30-minute aim. The wakeup bench is the longest run (about 7 minutes at
+tt and 10 at ss_hot).
 
 Rows not met yet, and parts of the specification not built yet, are listed
 in `signoff/pending`, which `make test` prints.
