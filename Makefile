@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL      := rtl/sequencer.sv
 
-.PHONY: all netlists sim test unit signoff clean
+.PHONY: all netlists sim crossings montecarlo test unit signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists build/sequencer.vvp build/synth/sequencer.spice
@@ -52,15 +52,32 @@ build/synth/sequencer.spice: $(RTL) synth/sequencer.ys build/synth/cell_blackbox
 # Simulation at the typical corner
 # ---------------------------------------------------------------------------
 
+# Every bench runs side by side, one ngspice each.
 sim: all
-	@for bench in $(BENCHES); do \
-	    signoff sim signoff/zanotch.toml $$bench --corner tt --samples 0 > build/sim_$$bench.log 2>&1 || true; \
-	done
-	@sed -n '1,2p' build/signoff/zanotch.sim.ac/spec/table.md
-	@for bench in $(BENCHES); do \
-	    sed -n '3,$$p' build/signoff/zanotch.sim.$$bench/spec/table.md 2>/dev/null \
-	        || echo "| $$bench | | no table, see build/sim_$$bench.log | | | | | failed |"; \
-	done
+	signoff sim signoff/zanotch.toml $(BENCHES) --corner tt --samples 0 -j $(words $(BENCHES)) \
+	    --out build/sim > build/sim.log 2>&1 || { tail -n 20 build/sim.log; exit 1; }
+	@cat build/sim/spec/table.md
+
+# ---------------------------------------------------------------------------
+# Records outside sign-off
+# ---------------------------------------------------------------------------
+
+CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+JOBS      ?= $(shell nproc)
+
+# Each block's shortest bench at the crossings of the specification's ranges
+crossings: all
+	@signoff sim benches/crossings.toml ac stability swing pd --corner $(CROSSINGS) --samples 0 \
+	    -j $(JOBS) --out build/crossings > build/crossings.log 2>&1; status=$$?; \
+	grep -E '^(ac|stability|swing|pd) ' build/crossings.log; \
+	cat build/crossings/spec/table.md; exit $$status
+
+# 100 fixed-seed mismatch samples of the ac bench at tt and ff_cold
+montecarlo: all
+	@signoff sim signoff/zanotch.toml ac --corner tt,ff_cold --samples 100 \
+	    -j $(JOBS) --out build/montecarlo > build/montecarlo.log 2>&1; status=$$?; \
+	grep -E '^ac ' build/montecarlo.log; \
+	cat build/montecarlo/spec/table.md; exit $$status
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

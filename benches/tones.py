@@ -142,7 +142,24 @@ def settling_time(envelope, final, tolerance_db):
     return settled_at
 
 
-def wakeup_figures(times, output, power, enable_time, wanted, image, window, final_span):
+def rise_time(times, level, threshold=0.5):
+    """First time that level crosses threshold upward, by linear interpolation."""
+    for k in range(1, len(times)):
+        if level[k - 1] < threshold <= level[k]:
+            share = (threshold - level[k - 1]) / (level[k] - level[k - 1])
+            return times[k - 1] + share * (times[k] - times[k - 1])
+    raise DataError("ready never rises")
+
+
+def rejection(times, output, wanted, image, start, stop):
+    image_amplitude = tone_amplitude(times, output, image, start, stop)
+    if image_amplitude <= 0:
+        raise DataError("image tone amplitude is zero")
+    return 20 * math.log10(tone_amplitude(times, output, wanted, start, stop) / image_amplitude)
+
+
+def wakeup_figures(times, output, power, ready, enable_time, wanted, image, window,
+                   final_span, ready_span):
     stop = times[-1]
     count = int(round((stop - times[0]) / window))
     first = stop - count * window
@@ -153,15 +170,20 @@ def wakeup_figures(times, output, power, enable_time, wanted, image, window, fin
 
     final_start = stop - final_span
     final = tone_amplitude(times, output, wanted, final_start, stop)
-    image_amplitude = tone_amplitude(times, output, image, final_start, stop)
-    if image_amplitude <= 0:
-        raise DataError("image tone amplitude is zero")
-
     settled = settling_time(envelope, final, 1.0)
+
+    # ready's window must close before the final one opens
+    ready_time = rise_time(times, ready)
+    if ready_time + ready_span > final_start:
+        raise DataError("ready rises too late for its window")
+
     return {
         "wakeup_us": (settled - enable_time) * 1e6,
-        "rejection_db": 20 * math.log10(final / image_amplitude),
+        "rejection_db": rejection(times, output, wanted, image, final_start, stop),
         "power_mw": mean(times, power, final_start, stop) * 1e3,
+        "ready_us": (ready_time - enable_time) * 1e6,
+        "rejection_at_ready_db": rejection(times, output, wanted, image,
+                                           ready_time, ready_time + ready_span),
     }
 
 
@@ -190,6 +212,7 @@ def main(argv=None):
     wake.add_argument("--image-ghz", type=float, default=3.5)
     wake.add_argument("--window-ns", type=float, default=10.0)
     wake.add_argument("--final-ns", type=float, default=200.0)
+    wake.add_argument("--ready-ns", type=float, default=20.0)
 
     third = sub.add_parser("iip3")
     third.add_argument("data")
@@ -201,10 +224,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.mode == "wakeup":
-            times, (output, power) = read_wrdata(args.data, 2)
-            figures = wakeup_figures(times, output, power, args.enable_ns * 1e-9,
+            times, (output, power, ready) = read_wrdata(args.data, 3)
+            figures = wakeup_figures(times, output, power, ready, args.enable_ns * 1e-9,
                                      args.wanted_ghz * 1e9, args.image_ghz * 1e9,
-                                     args.window_ns * 1e-9, args.final_ns * 1e-9)
+                                     args.window_ns * 1e-9, args.final_ns * 1e-9,
+                                     args.ready_ns * 1e-9)
         else:
             times, (output,) = read_wrdata(args.data, 1)
             stop = times[-1]

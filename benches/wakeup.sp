@@ -5,6 +5,7 @@ Zanotch wakeup bench: whole circuit with the sequencer, two tones
 .include $ROOT/spice/zanotch.spice
 .include $ROOT/benches/fixture.spice
 .param cap_code=64 tail_code=16 search=1
+.csparam ready_full={vdd_core}
 
 * The whole circuit with the sequencer runs 1.6 us at RF steps. reltol=1e-3
 * takes about a third of the time of 1e-4, and the time-domain rejection it
@@ -70,9 +71,10 @@ Cready      ready   0 10f
 set num_threads=1
 alterparam search = 0
 reset
-save v(rf_out) v(vcc) v(vdd) i(Vcc) i(Vdd)
+save v(rf_out) v(vcc) v(vdd) i(Vcc) i(Vdd) v(ready)
 tran 10p 1.6u
 let power = -(v(vcc)*i(Vcc) + v(vdd)*i(Vdd))
-wrdata wakeup.txt v(rf_out) power
+let ready_level = v(ready) / ready_full
+wrdata wakeup.txt v(rf_out) power ready_level
 .endc
 .end

@@ -102,30 +102,74 @@ class WakeupScript(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def make(self, wanted, image, turn_on):
+    def make(self, wanted, image, turn_on, ready_rise=520e-9, ready_fall=2e-6,
+             image_early=None, image_until=0.0):
+        """image_early replaces the image amplitude before image_until."""
         times = uneven_grid(1.0e-6, 9e-12, 3)
-        output, power = [], []
+        output, power, ready = [], [], []
         for t in times:
             gain = min(1.0, max(0.0, (t - turn_on) / 50e-9))
+            amplitude = image_early if image_early is not None and t < image_until else image
             output.append(gain * (wanted * math.sin(2 * math.pi * 5.2e9 * t)
-                                  + image * math.sin(2 * math.pi * 3.5e9 * t)))
+                                  + amplitude * math.sin(2 * math.pi * 3.5e9 * t)))
             power.append(0.012 * gain)
-        write_wrdata(self.path, times, output, power)
+            ready.append(min(1.0, max(0.0, (t - ready_rise) / 1e-9 + 0.5))
+                         if t < ready_fall else 0.0)
+        write_wrdata(self.path, times, output, power, ready)
+
+    # A 20 ns window on a 9 ps grid leaks about 1e-4 of the wanted tone into
+    # the image, so figures of the ready window are held to 0.2 dB.
+    def wakeup(self):
+        result = run_script("wakeup", self.path, "--enable-ns", "100")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return figures(result.stdout)
 
     def test_known_answer(self):
         self.make(0.2, 0.002, 400e-9)
-        result = run_script("wakeup", self.path, "--enable-ns", "100")
-        self.assertEqual(result.returncode, 0, result.stderr)
-        values = figures(result.stdout)
+        values = self.wakeup()
         self.assertAlmostEqual(values["rejection_db"], 40.0, delta=0.05)
         self.assertAlmostEqual(values["power_mw"], 12.0, delta=0.01)
         # full gain at 450 ns, within 1 dB from 400 + 0.891 * 50 = 444.6 ns, so the 450 ns window end
         self.assertAlmostEqual(values["wakeup_us"], 0.35, delta=1e-6)
+        self.assertAlmostEqual(values["ready_us"], 0.42, delta=1e-5)
+        self.assertAlmostEqual(values["rejection_at_ready_db"], 40.0, delta=0.2)
 
     def test_swapped_tones_give_negative_rejection(self):
         self.make(0.002, 0.2, 400e-9)
-        values = figures(run_script("wakeup", self.path, "--enable-ns", "100").stdout)
+        values = self.wakeup()
         self.assertAlmostEqual(values["rejection_db"], -40.0, delta=0.05)
+        self.assertAlmostEqual(values["rejection_at_ready_db"], -40.0, delta=0.2)
+
+    def test_image_still_high_when_ready_rises(self):
+        # the image falls tenfold exactly 20 ns after ready, so a longer window would read higher
+        self.make(0.2, 0.002, 400e-9, image_early=0.02, image_until=540e-9)
+        values = self.wakeup()
+        self.assertAlmostEqual(values["rejection_at_ready_db"], 20.0, delta=0.2)
+        self.assertAlmostEqual(values["rejection_db"], 40.0, delta=0.05)
+
+    def test_image_settled_before_ready(self):
+        self.make(0.2, 0.002, 400e-9, image_early=0.02, image_until=500e-9)
+        self.assertAlmostEqual(self.wakeup()["rejection_at_ready_db"], 40.0, delta=0.2)
+
+    def test_falling_edge_is_not_ready(self):
+        # ready rises at 300 ns and falls at 650 ns, while the image is high from 600 ns on
+        self.make(0.2, 0.02, 200e-9, ready_rise=300e-9, ready_fall=650e-9,
+                  image_early=0.002, image_until=600e-9)
+        values = self.wakeup()
+        self.assertAlmostEqual(values["ready_us"], 0.20, delta=1e-5)
+        self.assertAlmostEqual(values["rejection_at_ready_db"], 40.0, delta=0.2)
+        self.assertAlmostEqual(values["rejection_db"], 20.0, delta=0.05)
+
+    def test_ready_never_rising_fails(self):
+        self.make(0.2, 0.002, 400e-9, ready_rise=2e-6)
+        result = run_script("wakeup", self.path, "--enable-ns", "100")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_ready_inside_final_window_fails(self):
+        self.make(0.2, 0.002, 400e-9, ready_rise=790e-9)
+        result = run_script("wakeup", self.path, "--enable-ns", "100")
+        self.assertNotEqual(result.returncode, 0)
 
     def test_missing_file_fails(self):
         result = run_script("wakeup", os.path.join(self.folder.name, "none.txt"), "--enable-ns", "100")
