@@ -6,9 +6,11 @@ Zanotch swing bench: HBT VCE through power-up, large signals and power-down
 .include $ROOT/benches/fixture.spice
 .param cap_code=64 tail_code=16
 .param idle={vdd_core} negr_off=300n load_off=330n bias_off=400n
+.param wanted_hz=5.2e9
 
-* Two 500 ns runs at RF steps. The peak VCE moves by under 1 mV between
-* reltol=1e-3 and 1e-4 at tt, and 1e-3 takes about half the time.
+* Two 500 ns runs at RF steps, both at the band's frequency of highest
+* collector gain. The peak VCE moves by under 1 mV between reltol=1e-3 and
+* 1e-4 at tt, and 1e-3 takes about half the time.
 .option reltol=1e-3
 
 * supplies
@@ -26,7 +28,7 @@ Rload    load_drive load_en 1k
 Rnegr    negr_drive negr_en 1k
 
 * -30 dBm wanted and -20 dBm image from 50 Ohm
-Vsrc     src mid dc 0 ac 1 sin(0 20m 5.2e9)
+Vsrc     src mid dc 0 ac 1 sin(0 20m {wanted_hz})
 Vimage   mid 0 sin(0 63.2m 3.5e9)
 Rsrc     src rf_in 50
 
@@ -40,14 +42,28 @@ Xmixer   rf_out 0 mixer_input
 .control
 set num_threads=1
 
+* wanted tone at the collector's gain peak in band
+* The load tank moves with the passives corner, so the peak can sit at
+* either edge of 5.15 to 5.35 GHz.
+ac lin 41 5.15e9 5.35e9
+let collector_db = db(v(xdut.col)/(v(src) - v(mid)))
+meas ac wanted_hz max_at collector_db from=5.15e9 to=5.35e9
+meas ac collector_gain_db max collector_db from=5.15e9 to=5.35e9
+alterparam wanted_hz = $&wanted_hz
+reset
+
 * DC operating point, enabled
 op
 let vce_q1_dc = v(xdut.cas) - v(xdut.emit)
+let vbc_q1_dc = v(xdut.bias_q1) - v(xdut.cas)
 let vce_q2_dc = v(xdut.col) - v(xdut.cas)
+let vbc_q2_dc = v(xdut.bias_q2) - v(xdut.col)
 let vce_diode_dc = v(xdut.xbias.ndiode) - v(xdut.xbias.nemit)
 let vce_sink_dc = v(xdut.iref_pair) - v(xdut.xbias.pemit)
 echo "vce_q1_dc_v = $&vce_q1_dc"
+echo "vbc_q1_dc_v = $&vbc_q1_dc"
 echo "vce_q2_dc_v = $&vce_q2_dc"
+echo "vbc_q2_dc_v = $&vbc_q2_dc"
 echo "vce_diode_dc_v = $&vce_diode_dc"
 echo "vce_sink_dc_v = $&vce_sink_dc"
 

@@ -93,10 +93,12 @@ C {sg13g2_pr/rppd.sym} 820 1200 0 0 {name=RP w=1e-6 l=6.5e-6 model=rppd body=vss
 C {lab_pin.sym} 820 1170 0 0 {name=l35 sig_type=std_logic lab=pemit}
 C {lab_pin.sym} 820 1230 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {1.8 kOhm sets 50 uA} 890 1155 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1350 400 0 0 {name=RQ2 w=1e-6 l=6.2e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1350 400 0 0 {name=RQ2 w=1e-6 l=1e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 370 0 0 {name=l37 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 1350 430 0 0 {name=l38 sig_type=std_logic lab=bias_q2}
-T {1.7 kOhm, 0.15 V drop} 1420 355 0 0 0.25 0.25 {}
+T {0.34 kOhm, 31 to 35 mV drop, so
+Q2 VCE is about VBE and its peak
+stays under 1.4 V at 5.35 GHz, ff_cold} 1420 340 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1350 650 0 0 {name=RBL w=0.5e-6 l=38e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 620 0 0 {name=l39 sig_type=std_logic lab=bias_q2}
 C {lab_pin.sym} 1350 680 0 0 {name=l40 sig_type=std_logic lab=vss}
