@@ -9,8 +9,8 @@ Zanotch swing bench: HBT VCE through power-up, large signals and power-down
 .param wanted_hz=5.2e9
 
 * Two 500 ns runs at RF steps, both at the band's frequency of highest
-* collector gain. The peak VCE moves by under 1 mV between reltol=1e-3 and
-* 1e-4 at tt, and 1e-3 takes about half the time.
+* collector gain. The peak VCE at ff_cold reads 1.5 mV higher at reltol=1e-3
+* than at 1e-4, and 1e-3 takes two thirds of the time.
 .option reltol=1e-3
 
 * supplies
