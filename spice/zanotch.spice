@@ -24,7 +24,7 @@ Xcore     in emit cas col rf_out bias_q1 bias_q2 vss lna_core
 Xbias     vcc vss bias_on bias_on_b load_on load_on_b bias_q1 bias_q2 vcc_sw iref_pair lna_bias
 
 * trap
-Xbank     cas x y cap_trim6 cap_trim5 cap_trim4 cap_trim3 cap_trim2 cap_trim1 cap_trim0 vdd vss
+Xbank     cas x y cap_trim6 cap_trim5 cap_trim4 cap_trim3 cap_trim2 cap_trim1 cap_trim0 bias_en vdd vss
 +         notch_capbank
 Xpair     x y iref_pair tail_trim4 tail_trim3 tail_trim2 tail_trim1 tail_trim0 negr_en vdd vss
 +         negr_pair
