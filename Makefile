@@ -8,12 +8,12 @@ export TMPDIR ?= /tmp
 
 CELLS    := lna_core lna_bias level_shifter notch_capbank negr_pair
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES  := ac wakeup stability swing pd iip3
+BENCHES  := ac wakeup stability swing pd pd_from_on iip3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL      := rtl/sequencer.sv
 
-.PHONY: all netlists sim crossings montecarlo test unit signoff clean
+.PHONY: all netlists sim crossings pd-sweep montecarlo test unit signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists build/sequencer.vvp build/synth/sequencer.spice
@@ -71,6 +71,14 @@ crossings: all
 	    -j $(JOBS) --out build/crossings > build/crossings.log 2>&1; status=$$?; \
 	grep -E '^(ac|stability|swing|pd) ' build/crossings.log; \
 	cat build/crossings/spec/table.md; exit $$status
+
+# Power-down current over trim codes at ff_hot, which sets the pd bench's codes
+pd-sweep: all
+	@signoff sim signoff/zanotch.toml pd --corner ff_hot --samples 0 -j $(JOBS) \
+	    --at cap_code=0,43,85,127 --at tail_code=0,16,31 \
+	    --out build/pd_sweep > build/pd_sweep.log 2>&1; status=$$?; \
+	grep -E '^pd ' build/pd_sweep.log; \
+	cat build/pd_sweep/spec/values.csv; exit $$status
 
 # 100 fixed-seed mismatch samples of the ac bench at tt and ff_cold
 montecarlo: all

@@ -4,7 +4,8 @@ Zanotch pd bench: power-down current with the clock running
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/zanotch.spice
 .include $ROOT/benches/fixture.spice
-.param cap_code=64 tail_code=16
+* codes of the highest power-down current at ff_hot, from make pd-sweep
+.param cap_code=0 tail_code=31
 
 * supplies
 Vcc      vcc 0 {vdd}

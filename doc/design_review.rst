@@ -105,3 +105,122 @@ was eased for any of them.
        at least 12 cycles after enable falls. The rule is in the sequencer's
        source.
      - the sequencer's logic bench, not built yet and listed as pending
+
+2. Findings on the first cut
+============================
+
+The first cut was reviewed after it landed, by a reviewer who had no part in
+it, with single benches at single corners and an independent ac bench. Each
+finding below was repaired and its failing case rerun on the first cut before
+the fix. The figures before and after are in the design notes, sections 1.9
+to 1.13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A set DAC bit's gates were reached only through an NMOS pass device,
+       so after negr_en fell they stopped near vdd minus VTn and the pair
+       kept running. Powered down from on through the sequencer at codes 0
+       and 31, the macro drew 81.5 uA at ff_hot and 85 C, 2 to 3 us after
+       the sequence ended.
+     - high
+     - Every bit's gates, and the fixed sources' gates, pass through a
+       transmission gate while the bit and negr_en are high and are pulled
+       to vdd by a PMOS otherwise. The mirror gate is held biased by a
+       200 uA copy of the reference.
+     - pd bench, entering power-down from on through the transistor-level
+       sequencer, powerdown_current row at every corner at 85 C
+   * - F2
+     - The bank's pull-ups held every off switch's drain at vdd in
+       power-down, so the current rose with the number of off bits, to
+       2.24 uA at cap code 0 and tail code 31 at ff_hot and 85 C.
+     - high
+     - The pull-ups sit on a rail behind a PMOS header that an inverter of
+       bias_en opens in power-down. Closing every switch instead was
+       simulated and drew forty times as much from the gate drivers.
+     - pd bench at the codes of highest current from a sweep (make
+       pd-sweep), powerdown_current row
+   * - F3
+     - At ff_cold the load tank peaks at 5.35 GHz, where a -30 dBm wanted
+       tone with the -20 dBm image gave Q2 a peak VCE of 1.513 V.
+     - high
+     - Q2's base feed drops 35 mV instead of 0.15 V, so Q2's DC VCE falls by
+       0.12 V. The peak is 1.391 V at ff_cold, under the 1.40 V design
+       target at every corner.
+     - swing bench, which finds the in-band frequency of highest collector
+       gain by an ac sweep, vce_max and vce_reset_from_on rows
+   * - F4
+     - ready rose 100 ns after negr_en while the pair's current was still
+       rising. The time-domain rejection in the first 20 ns after ready was
+       34.9 dB at tt and 30.2 dB at ss_cold.
+     - medium
+     - The DAC repair of F1 settles the pair's current within 1 % in 27 to
+       70 ns of negr_en at every corner, so ready's count of 4 cycles
+       already follows the slowest corner. The count was kept.
+     - wakeup bench, project row rejection_at_ready at every corner
+   * - F5
+     - make sim ran its six benches one after another.
+     - low
+     - make sim runs every bench side by side, one ngspice each.
+     - make sim
+
+3. Findings on the revised plan
+===============================
+
+The revised plan for these repairs was read by a reviewer who had no part in
+it. Its findings and their coverage are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A PMOS switch alone is about 1 MOhm near its final value with
+       iref_pair at 0.41 to 0.52 V at ss, so bit 4's gate would settle over
+       about 2 us.
+     - high
+     - Transmission gates, whose NMOS carries the last 100 mV, sized up with
+       the bit (0.5 to 4 um).
+     - wakeup bench, rejection_at_ready row at every corner
+   * - P2
+     - A model whose rejection is final as soon as negr_en rises cannot
+       judge when ready rises, and an image taken at 3.50 GHz alone reads
+       about 6 dB high.
+     - high
+     - For the behavioural model, which is not built yet. The transistors
+       are judged by rejection_at_ready now.
+     - the logic bench's ready check, pending, and the rejection_at_ready
+       row
+   * - P3
+     - A doubled tank capacitor moves the model's gain as much as the
+       transistors', so gain_error_db would not show it.
+     - medium
+     - For the behavioural model, which is not built yet.
+     - two fault entries of the load-tank patch, pending
+   * - P4
+     - With the bank quiet in power-down, the off bits' drains start at 0 V
+       and the first cut's 0.3 by 2 um pull-ups left the notch two codes
+       low for about 0.4 us at ss_cold.
+     - medium
+     - The bank is released with bias_en, and the pull-ups of bits 3 to 6
+       are scaled with the bit, so bit 6's drain is within 30 mV of vdd
+       68 ns after bias_en at ss_cold.
+     - rejection_at_ready row, and the charging runs in the design notes
+   * - P5
+     - Three swing tones would add about 30 CPU minutes to CI.
+     - medium
+     - The swing bench runs one tone, at the in-band frequency of highest
+       collector gain from an ac sweep in the same deck.
+     - the README's record of the sign-off's duration and cores
