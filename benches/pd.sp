@@ -7,6 +7,10 @@ Zanotch pd bench: power-down current with the clock running
 * codes of the highest power-down current at ff_hot, from make pd-sweep
 .param cap_code=0 tail_code=31
 
+* The operating point failed with ss MOS and wcs passives at 1.89 V and 85 C.
+* 1 TOhm from every node to ground (about 1 pA a node) gives it a solution.
+.option rshunt=1e12
+
 * supplies
 Vcc      vcc 0 {vdd}
 Vdd      vdd 0 {vdd_core}

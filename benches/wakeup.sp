@@ -12,6 +12,11 @@ Zanotch wakeup bench: whole circuit with the sequencer, two tones
 * gives is compared with a 1e-4 run in the design notes.
 .option reltol=1e-3
 
+* Workaround: at ff_cold the transient stopped with 'timestep too small' on
+* Q1 as the bias came up. 1 TOhm from every node to ground (about 1 pA a
+* node) let it run on.
+.option rshunt=1e12
+
 * supplies
 Vcc      vcc 0 {vdd}
 Vdd      vdd 0 {vdd_core}

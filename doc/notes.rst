@@ -82,6 +82,197 @@ stepping both failed. The deck now sets rshunt=1e12, which gives every node a
 path to ground of 1 TOhm. The ring at ss_cold then reads 3.5e-5 mV, and the
 bias-off case 2.7e-8 mV.
 
+1.9 Pair left running after power-down
+--------------------------------------
+
+Each DAC bit's gates were reached from iref_pair only through a 0.5 um NMOS
+pass device, and a PMOS pulled iref_pair to vdd while negr_en was low. After
+negr_en fell, the set bits' gates stopped near vdd minus VTn and the pair kept
+running while its bias went down. Powered up and then down through the
+transistor-level sequencer at cap code 0 and tail code 31 (the power-down
+from on bench), the first cut drew 95.8 uA at ss_hot and 81.5 uA at ff_hot,
+2 to 3 us after the sequence ended. The same pass devices made the pair's
+current settle slowly at power-up, because 50 uA had to pull up to 5.5 pF of
+mirror gate down from vdd.
+
+The reference now stays biased whenever the bias is up. A 1:2 NMOS mirror
+feeds 200 uA into a 20-unit PMOS diode on the mirror gate, so each unit still
+carries 10 uA. Each bit's gates, and those of the fixed sources, follow the
+mirror gate through a transmission gate while the bit and negr_en are high,
+and a PMOS pulls them to vdd otherwise. The pair still has no current while
+the bias is down. The change adds about 0.3 mA from vdd while the bias is up.
+
+The pair's current after a negr_en step was taken from a transient of the
+whole circuit with bias_en and load_en high, at the ac bench's codes. The
+table below gives the 1 % settling time and the current left 100 ns after
+negr_en falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling, first cut
+     - Settling, now
+     - Left after 100 ns, first cut
+     - Left after 100 ns, now
+   * - tt
+     - 261 ns
+     - 37 ns
+     - 474 uA
+     - 0.09 uA
+   * - ss_cold
+     - 433 ns
+     - 61 ns (70 ns at tail code 31)
+     - 568 uA
+     - 0.07 uA
+   * - ss_hot
+     - 292 ns
+     - 50 ns
+     - 531 uA
+     - 0.09 uA
+   * - ff_cold
+     - 296 ns
+     - 28 ns
+     - 530 uA
+     - 0.09 uA
+   * - ff_hot
+     - 192 ns
+     - 27 ns
+     - 428 uA
+     - 0.11 uA
+
+After the repair the power-down from on bench read 0.057 uA at ss_cold and
+ss_hot with the merged design. It did not run at tt and the ff corners (see
+section 1.13).
+
+1.10 Bank leakage in power-down
+-------------------------------
+
+The bank's pull-ups held every off switch's drain at vdd in power-down, so up
+to 508 um of off sg13_lv NMOS saw 1.26 V at ff_hot and 85 C. With the pd
+bench's deck (power-down operating point, clk running) the macro drew
+2.24 uA at codes (0, 31), 1.58 uA at (64, 16) and 0.57 uA at (127, 0), of
+which the bank took 1.27, 0.63 and 0.0003 uA.
+
+The pull-ups' sources now sit on a rail behind an sg13_lv PMOS header
+(16 by 0.5 um), which an inverter of bias_en inside the bank opens while
+bias_en is low. Closing every switch in power-down instead was also
+simulated, with a NOR gate and an inverter a bit. It drew 0.17 to 0.20 uA
+in the bank from the gate drivers, forty times the header's 0.005 uA, so
+the header was kept and the switch gates are still driven from cap_trim
+directly. With the pair repair of section 1.9 as well, the pd bench at
+codes (0, 31) reads 0.85 uA at ff, 0.19 uA at tt and 0.043 uA at ss, all at
+85 C.
+
+The codes of highest current come from the bank alone, since the pair's
+share hardly moves with the tail code. The partial sweep of the power-down
+from on bench with the repaired pair and the first cut's bank read 2.087,
+2.094 and 1.659 uA at (0, 0), (0, 31) and (43, 0), and 1.275 uA at (85, 0),
+and the runs at (0, 16) and (43, 16) stopped. With the repaired bank the op
+point deck read 0.98, 0.95 and 0.57 uA at (0, 31), (64, 16) and (127, 0).
+The pd bench therefore holds (0, 31). The whole sweep (make pd-sweep) was not
+run on the merged design.
+
+1.11 Notch pulled low at wake-up
+--------------------------------
+
+With the pull-ups' supply cut, the off drains start near 0 V at wake-up,
+where their junctions add capacitance, and the notch sits low until they are
+charged. With the first cut's 0.3 by 2 um pull-up on every bit, bit 6's
+drain at ss_cold was still at 0.96 V when negr_en rose 300 ns after bias_en,
+and the notch was 1.5 MHz low at 200 ns. The pull-ups of bits 3 to 6 are now
+0.4, 0.75, 1.5 and 3 um wide (all 2 um long), so bit 6's drain is within
+30 mV of vdd 66 ns after bias_en at ss_cold (64 ns at tt) and the notch is
+settled from 50 ns on. Gain, S11 and the noise figure moved by under
+0.01 dB, the notch at cap code 0 is 4 to 5 MHz lower than before, and the
+notch falls monotonically with the code at all five corners (steps of 1.94
+to 8.27 MHz, swept at every code).
+
+1.12 Q2's VCE above 1.5 V at the top of the band
+------------------------------------------------
+
+At ff_cold the bcs load tank peaks at 5.35 GHz, where the collector gain is
+26.7 dB per source volt. With the -30 dBm wanted tone there and the -20 dBm
+image at 3.5 GHz, Q2's peak VCE was 1.513 V (1.447 V at 5.2 GHz). Q2's base
+feed dropped 0.15 V, so Q2's DC VCE was VBE plus 0.12 V. RQ2 is now one
+square of rppd (about 0.34 kOhm) and drops 31 to 35 mV. Q2's DC VCE falls by
+0.12 V to about VBE, and Q1's rises by as much, which moves Q1 further from
+saturation (0.73 V of VCE and 0.17 V of forward VBC at ss_cold, against
+0.62 V and 0.29 V). The swing bench now finds the in-band frequency of
+highest collector gain by an ac sweep and runs both transients there. The
+table below gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tone
+     - Q2 peak, first cut
+     - Q2 peak, now
+     - vce_max_v, now
+   * - tt
+     - 5.225 GHz
+     - 1.320 V
+     - 1.196 V
+     - 1.200 V
+   * - ss_cold
+     - 5.15 GHz
+     - 1.290 V
+     - 1.175 V
+     - 1.175 V
+   * - ss_hot
+     - 5.15 GHz
+     - 1.168 V
+     - 1.037 V
+     - 1.140 V
+   * - ff_cold
+     - 5.35 GHz
+     - 1.513 V
+     - 1.391 V
+     - 1.391 V
+   * - ff_hot
+     - 5.35 GHz
+     - 1.338 V
+     - 1.211 V
+     - 1.260 V
+
+Q2 now works near zero base-collector bias, which costs linearity. The iip3
+bench at tt read -9.76 dBm before and -10.76 dBm after, against the -12 dBm
+stretch row. While bias_en is high and load_en still low, Q2's base-collector
+junction conducts into the vcc_sw pull-down through RQ2, and the vcc current
+at ff_cold rises from 0.93 to 2.74 mA for those four cycles.
+
+1.13 Power-down from on does not converge everywhere
+----------------------------------------------------
+
+The power-down from on bench (pd_from_on) runs 4.5 us of the whole circuit
+with the synthesised sequencer at transistor level, through the power-up and
+the power-down. It stops with 'timestep too small' about 0.3 to 0.6 ns into
+a clock edge while the sequencer is awake, on clk, rst_n, Q1 or Q2, at
+corners and codes that change with every option set. Three sets were
+recorded. Gear with 1 TOhm from every node, gmin of 1e-15, 100 Newton steps
+and a 1 pC charge tolerance ran all five corners at codes (0, 31) before the
+bank and base-feed repairs were merged, and failed at ss_cold and ff_hot
+after. The same without gmin and the charge tolerance, at reltol=1e-3, ran
+ss_cold and ss_hot (0.057 uA) and failed at tt, ff_cold and ff_hot, and at
+every crossing of section 4 and every code of a four-point sweep at ff_hot.
+selft=0 on every HBT failed at ff_cold as well. The row powerdown_from_on
+holds this bench and stays open. The pd bench, from a power-down operating
+point at codes (0, 31), holds powerdown_current meanwhile.
+
+1.14 ready before the notch has settled
+---------------------------------------
+
+ready rises 100 ns after negr_en. With the first cut's DAC the wakeup bench's
+time-domain rejection in the first 20 ns after ready was 34.9 dB at tt and
+30.2 dB at ss_cold, against 50.6 and 45.7 dB settled, and it took about
+200 ns and 500 ns more to settle. With the DAC of section 1.9 the rejection
+at ready is 49.9 dB at tt, 46.0 dB at ss_cold and 46.9 dB at ss_hot, within
+0.1 dB of the settled figures, and the 20 ns window that starts 60 ns after
+negr_en is already within 0.3 dB at ss_cold. The count of four cycles from
+negr_en to ready was therefore kept. The project row rejection_at_ready holds
+the figure at every corner.
+
 2. Noise contributions at ss_hot
 ================================
 
@@ -158,11 +349,18 @@ at 1e-4 and 1.3218 V at 1e-3, and its run time fell from 304 s to 182 s.
 4. Crossing corners
 ===================
 
-The ac bench, the shortest bench that holds every analog block, was run once
-outside CI at five crossings of the specification's ranges. Each run is the
-deck that signoff wrote for tt, with its model corners, temperature and
-supplies changed by hand. The table below gives the trimmed figures. Every
-one meets its row. The other benches were not run at these crossings.
+The shortest bench of each block (ac, stability, swing and pd) was run once
+outside CI at six crossings of the specification's ranges by
+``make crossings``, which takes the crossings from its own configuration
+(slow and cold at high supply, fast and hot at low supply, and slow MOS
+against bcs passives and HBT, fast MOS against wcs, each cold and hot). The
+pd bench runs at 85 C at every crossing, as its row does. The table below
+gives the figures on the repaired schematic. Every figure meets its row
+except the pd bench at ss_cold_high, whose operating point failed (run at
+85 C, so ss MOS with wcs passives at 1.89 V). The pd bench now sets rshunt
+to 1e12, and that case then read 0.048 uA (run once by hand from the
+crossing's deck). The power-down from on bench failed to converge at all six
+crossings (section 1.13).
 
 .. list-table::
    :header-rows: 1
@@ -173,33 +371,103 @@ one meets its row. The other benches were not run at these crossings.
      - rejection_db
      - s11_db
      - nf_db
-   * - ff, bcs, bcs, 85 C, 1.71 V, 1.14 V
+     - ring_mv
+     - vce_max_v
+     - pd current_ua
+   * - ss_cold_high: ss, wcs, wcs, -40 C, 1.89 V, 1.26 V
+     - 28, 19
+     - 27.9
+     - 53.7
+     - -16.5
+     - 1.85
+     - 3.9e-8
+     - 1.200
+     - op failed, 0.048 with rshunt
+   * - ff_hot_low: ff, bcs, bcs, 85 C, 1.71 V, 1.14 V
      - 113, 19
      - 28.3
-     - 54.2
-     - -16.7
-     - 2.23
-   * - ss, bcs, bcs, -40 C, 1.71 V, 1.14 V
-     - 112, 19
+     - 54.6
+     - -16.5
+     - 2.24
+     - 6.3e-5
+     - 1.183
+     - 0.79
+   * - ss_bcs_cold: ss, bcs, bcs, -40 C, 1.71 V, 1.14 V
+     - 113, 19
      - 29.1
-     - 51.5
-     - -15.1
+     - 52.1
+     - -14.9
      - 1.43
-   * - ff, wcs, wcs, 85 C, 1.89 V, 1.26 V
-     - 29, 23
-     - 26.3
-     - 55.5
-     - -13.8
-     - 2.95
-   * - ss, wcs, wcs, -40 C, 1.89 V, 1.26 V
-     - 29, 19
-     - 27.9
-     - 53.5
-     - -16.3
+     - 1.6e-7
+     - 1.358
+     - 0.043
+   * - ss_bcs_hot: ss, bcs, bcs, 85 C, 1.71 V, 1.14 V
+     - 114, 21
+     - 28.3
+     - 54.5
+     - -16.5
+     - 2.24
+     - 2.8e-7
+     - 1.178
+     - 0.043
+   * - ff_wcs_cold: ff, wcs, wcs, -40 C, 1.89 V, 1.26 V
+     - 27, 19
+     - 27.8
+     - 53.6
+     - -16.5
      - 1.85
-   * - ss, bcs, wcs, -40 C, 1.71 V, 1.14 V
-     - 113, 18
-     - 28.2
-     - 56.7
-     - -18.6
-     - 1.77
+     - 2.7e-9
+     - 1.209
+     - 0.85
+   * - ff_wcs_hot: ff, wcs, wcs, 85 C, 1.89 V, 1.26 V
+     - 28, 21
+     - 26.3
+     - 54.0
+     - -14.0
+     - 2.94
+     - 6.9e-5
+     - 1.267
+     - 0.85
+
+Before these repairs the first cut's ac bench at ff_wcs_hot lost its
+operating point at one step of the trim search (cap code 29, tail code 28),
+with Q1's self-heating node at NaN, and signoff voids a run on any such
+error. The same step converged with 1 TOhm from every node to ground, and on
+the repaired schematic the bench ran there as it is. The stability bench
+keeps the rshunt option of section 1.8.
+
+In the first whole sign-off of the merged repairs the wakeup bench at
+ff_cold stopped with 'timestep too small' on Q1 at 198 ns, as the bias came
+up. The wakeup bench now sets rshunt to 1e12 as well. With it, the same deck
+ran past that point in a run by hand, and the figures come from the sign-off
+run named in the README.
+
+5. Mismatch
+===========
+
+``make montecarlo`` runs the ac bench with 100 fixed-seed mismatch samples at
+tt and at ff_cold, each with its own trim search. Every sample met every ac
+row at both corners, so the yield is 100 of 100 at each. The table below
+gives the worst sample of each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_db, lowest
+     - nf_db, highest
+     - rejection_db, lowest
+     - s11_db, highest
+     - Codes (cap, tail)
+   * - tt
+     - 29.43
+     - 2.29
+     - 53.5
+     - -17.3
+     - 62 to 63, 18 to 22
+   * - ff_cold
+     - 28.57
+     - 1.53
+     - 47.1 (sample 90)
+     - -12.8
+     - 111 to 113, 13 to 16
