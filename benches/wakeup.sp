@@ -13,9 +13,10 @@ Zanotch wakeup bench: whole circuit with the sequencer, two tones
 .option reltol=1e-3
 
 * Workaround: at ff_cold the transient stopped with 'timestep too small' on
-* Q1 as the bias came up. 1 TOhm from every node to ground (about 1 pA a
-* node) let it run on.
-.option rshunt=1e12
+* Q1 as load_en rose, with the trapezoidal rule at reltol 1e-3 and 1e-4.
+* Gear integration with 1 TOhm from every node to ground (about 1 pA a node)
+* ran on past that point.
+.option method=gear rshunt=1e12
 
 * supplies
 Vcc      vcc 0 {vdd}

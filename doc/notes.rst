@@ -437,10 +437,14 @@ the repaired schematic the bench ran there as it is. The stability bench
 keeps the rshunt option of section 1.8.
 
 In the first whole sign-off of the merged repairs the wakeup bench at
-ff_cold stopped with 'timestep too small' on Q1 at 198 ns, as the bias came
-up. The wakeup bench now sets rshunt to 1e12 as well. With it, the same deck
-ran past that point in a run by hand, and the figures come from the sign-off
-run named in the README.
+ff_cold stopped with 'timestep too small' on Q1 at 198 ns, and with rshunt
+set to 1e12 it stopped again at 260 ns, as load_en rose and vcc_sw came up
+under a Q2 whose base-collector junction conducts (section 1.12). Run by
+hand from that deck, reltol=1e-4 with rshunt stopped at 248 ns, while Gear
+integration with rshunt, at reltol 1e-3 and at 1e-4 with 100 Newton steps,
+ran on past that point. The wakeup bench now uses Gear integration with
+rshunt. The other four corners had run with the trapezoidal rule in that
+sign-off and read the figures of the README within the table's rounding.
 
 5. Mismatch
 ===========
