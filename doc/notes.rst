@@ -443,8 +443,10 @@ under a Q2 whose base-collector junction conducts (section 1.12). Run by
 hand from that deck, reltol=1e-4 with rshunt stopped at 248 ns, while Gear
 integration with rshunt, at reltol 1e-3 and at 1e-4 with 100 Newton steps,
 ran on past that point. The wakeup bench now uses Gear integration with
-rshunt. The other four corners had run with the trapezoidal rule in that
-sign-off and read the figures of the README within the table's rounding.
+rshunt at every corner. With the trapezoidal rule that sign-off read
+wakeup_us 0.38, 0.39, 0.38 and 0.21 us, rejection_db 50.0, 46.0, 46.9 and
+46.9 dB and rejection_at_ready_db 49.9, 46.0, 46.9 and 46.9 dB at tt,
+ss_cold, ss_hot and ff_hot.
 
 5. Mismatch
 ===========

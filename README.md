@@ -25,7 +25,7 @@ outside the drawn core.
 ```
   vcc --[header, slow gate]-- vcc_sw --[Lload 0.6 nH]-- Q2 col --||-- rf_out (mixer: 1 kOhm || 200 fF)
                                  |                        |
-                           pull-down in PD        Q2 base = vcc - 0.16 V
+                           pull-down in PD        Q2 base = vcc - 0.04 V
   rf_in --[LB 3.55 nH]--||-- Q1 base                      |
    pad, ESD      ballast from mirror         cas = Q1 col = Q2 emitter
   Q1 emitter --[LE 0.1 nH]-- vss                          |
@@ -43,39 +43,40 @@ outside the drawn core.
 Every row below is judged by `signoff run signoff/zanotch.toml` at the five
 corners, on the schematic netlists of the leaf cells (no layout is drawn
 yet). The figures come from the clean-clone `.ci/run` of 2026-12-23 that
-ended SIGNOFF OPEN in 876 s, and an earlier one gave the same figures. Every
-figure is from the schematic. "Worst" is the worst corner or mismatch
-sample.
+ended SIGNOFF OPEN in 876 s on 8 cores, with the repairs of the design notes,
+sections 1.9 to 1.14. Every figure is from the schematic. "Worst" is the
+worst corner or mismatch sample.
 
 | Row | Limit | tt | Worst | Netlist | Status |
 |---|---|---|---|---|---|
 | gain | at least 18 dB | 29.9 dB | 26.1 dB, ss_hot | schematic | met |
-| noise_figure | at most 5 dB | 2.09 dB | 3.00 dB, ss_hot | schematic | met |
-| noise_figure_stretch | at most 4 dB (stretch) | 2.09 dB | 3.00 dB, ss_hot | schematic | met |
-| image_rejection | at least 35 dB | 55.7 dB | 50.3 dB, ff_cold | schematic | met |
-| image_rejection_mismatch | at least 35 dB, 10 samples | | 54.5 dB, tt sample 6 | schematic | met |
-| input_match | at most -8 dB | -24.2 dB | -12.8 dB, ss_hot | schematic | met |
-| iip3_stretch | at least -12 dBm (stretch, tt) | -9.8 dBm | | schematic | met |
-| power | at most 26 mW (tt) | 14.6 mW | | schematic | met |
-| powerdown_current | at most 2 uA at 85 C | 0.67 uA | 1.58 uA, ff at 85 C | schematic | met |
-| wakeup | at most 1 us | 0.37 us | 0.42 us, ss_hot | schematic | met |
-| stability | at most 1 mV | 1.4e-5 mV | 4.4e-5 mV, ss_hot | schematic | met |
-| stability_mismatch | at most 1 mV, 10 samples | | 1.9e-5 mV, tt sample 8 | schematic | met |
-| vce_max | at most 1.5 V | 1.32 V | 1.45 V, ff_cold | schematic | met |
-| function_typical | at least 35 dB (tt) | 50.6 dB | | schematic | met |
-| function | at least 35 dB | 50.6 dB | 45.3 dB, ff_cold | schematic | met |
-| vce_reset_from_on (own row) | at most 1.5 V | 1.32 V | 1.45 V, ff_cold | schematic | met |
+| noise_figure | at most 5 dB | 2.09 dB | 3.01 dB, ss_hot | schematic | met |
+| noise_figure_stretch | at most 4 dB (stretch) | 2.09 dB | 3.01 dB, ss_hot | schematic | met |
+| image_rejection | at least 35 dB | 55.9 dB | 50.6 dB, ff_cold | schematic | met |
+| image_rejection_mismatch | at least 35 dB, 10 samples | | 55.0 dB, tt sample 1 | schematic | met |
+| input_match | at most -8 dB | -24.8 dB | -13.0 dB, ss_hot | schematic | met |
+| iip3_stretch | at least -12 dBm (stretch, tt) | -10.8 dBm | | schematic | met |
+| power | at most 26 mW (tt) | 15.0 mW | | schematic | met |
+| powerdown_current | at most 2 uA at 85 C | | 0.85 uA, ff at 85 C | schematic | met |
+| powerdown_from_on (own row) | at most 2 uA at 85 C | | | schematic | open, the transient does not converge (pending) |
+| wakeup | at most 1 us | 0.38 us | 0.39 us, ss_cold | schematic | met |
+| stability | at most 1 mV | 3.3e-8 mV | 7.1e-5 mV, ff_hot | schematic | met |
+| stability_mismatch | at most 1 mV, 10 samples | | 3.8e-8 mV, tt sample 9 | schematic | met |
+| vce_max | at most 1.5 V | 1.20 V | 1.40 V, ff_cold | schematic | met |
+| vce_reset_from_on (own row) | at most 1.5 V | 1.20 V | 1.39 V, ff_cold | schematic | met |
+| function_typical | at least 35 dB (tt) | 48.1 dB | | schematic | met |
+| function | at least 35 dB | 48.1 dB | 41.4 dB, ff_cold | schematic | met |
+| rejection_at_ready (own row) | at least 35 dB | 47.9 dB | 41.3 dB, ff_cold | schematic | met |
 | model_agreement | at most 1 dB | | | model | not built, pending |
 | logic_bench, logic_reset | 0 | | | | not built, pending |
 | route_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | | | | not built, pending |
 
-The image rejection's margin at ff_cold, the worst corner, is 15.3 dB in the
-ac bench and 10.3 dB in the whole circuit's time-domain run (function row).
-Rejection in the ac bench is the gain from the pad, and in the wakeup bench
-it is the output ratio for equal source tones, so the two differ by the
-input match's selectivity. The noise figure comes from .noise, and the
-wakeup bench's power does not include the sequencer, which runs in Icarus
-there.
+The wakeup bench runs with Gear integration (design notes, section 4),
+which reads the time-domain rejection 2 to 4 dB below the trapezoidal
+rule's figures of an earlier run of the same circuit. The pd bench's worst
+figure is the same at ff_cold and ff_hot because its row holds 85 C at every
+corner. The crossing and Monte Carlo records are in the design notes,
+sections 4 and 5.
 
 ## 3. Ports
 
@@ -117,14 +118,23 @@ bench that needs a trimmed part first runs the trim search in its own
 `.control` block. The wakeup bench runs the sequencer from `rtl/` in Icarus
 through d_cosim, and its outputs pass kit buffer cells at transistor level.
 The pd bench runs the sequencer synthesised by Yosys to kit cells, at
-transistor level with clk running.
+transistor level with clk running, from a power-down operating point at the
+trim codes of highest current (cap code 0, tail code 31, design notes
+section 1.10). The pd_from_on bench powers the macro up and down through
+the same sequencer and averages the current 2 to 3 us after bias_en falls.
+
+Records too long for CI are make targets, and the design notes keep their
+results, failures too. `make crossings` runs the ac, stability, swing and pd
+benches at six crossings of the specification's ranges, `make montecarlo`
+runs the ac bench with 100 fixed-seed mismatch samples at tt and ff_cold,
+and `make pd-sweep` runs the pd bench over a grid of trim codes at ff_hot.
+`make sim` runs every bench at tt side by side, one ngspice each.
 
 That whole sign-off, `.ci/run` from a clean clone with one planted-fault
-rerun, took 746 s and 876 s in two runs on 8 cores on 2026-12-23, of which
-the spec check took 720 s and 842 s. This bounds the work at about 110
-CPU-minutes, so a 2-core machine is expected to need about 55 minutes, above
-the 30-minute aim. The wakeup bench is the longest run (about 7 minutes at
-tt and 10 at ss_hot).
+rerun, took 876 s on 8 cores on 2026-12-23, of which the spec check took
+844 s. A 2-core machine is expected to need about four times as long, above
+the 30-minute aim. The wakeup bench is the longest run, about 14 minutes
+at one corner with Gear integration.
 
 Rows not met yet, and parts of the specification not built yet, are listed
 in `signoff/pending`, which `make test` prints.
