@@ -6,8 +6,8 @@
 Zanotch plan review
 =========================
 
-1. Findings
-===========
+1. Findings on the plan
+=======================
 
 The plan was reviewed before design work by reviewers who had no part in it
 and worked only from the specification and the plan. Each finding below was
@@ -113,7 +113,7 @@ The first cut was reviewed after it landed, by a reviewer who had no part in
 it, with single benches at single corners and an independent ac bench. Each
 finding below was repaired and its failing case rerun on the first cut before
 the fix. The figures before and after are in the design notes, sections 1.9
-to 1.13.
+to 1.14.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +135,10 @@ to 1.13.
        transmission gate while the bit and negr_en are high and are pulled
        to vdd by a PMOS otherwise. The mirror gate is held biased by a
        200 uA copy of the reference.
-     - pd bench, entering power-down from on through the transistor-level
-       sequencer, powerdown_current row at every corner at 85 C
+     - pd_from_on bench, entering power-down from on through the
+       transistor-level sequencer, project row powerdown_from_on (open,
+       because its transient does not converge at every corner; design
+       notes, section 1.13)
    * - F2
      - The bank's pull-ups held every off switch's drain at vdd in
        power-down, so the current rose with the number of off bits, to
@@ -145,8 +147,8 @@ to 1.13.
      - The pull-ups sit on a rail behind a PMOS header that an inverter of
        bias_en opens in power-down. Closing every switch instead was
        simulated and drew forty times as much from the gate drivers.
-     - pd bench at the codes of highest current from a sweep (make
-       pd-sweep), powerdown_current row
+     - pd bench at cap code 0 and tail code 31, the codes of highest
+       current (design notes, section 1.10), powerdown_current row
    * - F3
      - At ff_cold the load tank peaks at 5.35 GHz, where a -30 dBm wanted
        tone with the -20 dBm image gave Q2 a peak VCE of 1.513 V.

@@ -133,7 +133,7 @@ and `make pd-sweep` runs the pd bench over a grid of trim codes at ff_hot.
 That whole sign-off, `.ci/run` from a clean clone with one planted-fault
 rerun, took 876 s on 8 cores on 2026-12-23, of which the spec check took
 844 s. A 2-core machine is expected to need about four times as long, above
-the 30-minute aim. The wakeup bench is the longest run, about 14 minutes
+the 30-minute aim. The wakeup bench is the longest run, under 14 minutes
 at one corner with Gear integration.
 
 Rows not met yet, and parts of the specification not built yet, are listed
