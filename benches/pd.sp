@@ -4,7 +4,7 @@ Zanotch pd bench: power-down current with the clock running
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/zanotch.spice
 .include $ROOT/benches/fixture.spice
-* codes of the highest power-down current at ff_hot, from make pd-sweep
+* codes of the highest power-down current at ff_hot (design notes, section 1.10)
 .param cap_code=0 tail_code=31
 
 * The operating point failed with ss MOS and wcs passives at 1.89 V and 85 C.

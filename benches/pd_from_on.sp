@@ -5,7 +5,7 @@ Zanotch pd_from_on bench: power-down current after a power-down from on
 .include $ROOT/spice/zanotch.spice
 .include $ROOT/benches/fixture.spice
 
-* Codes of the highest power-down current, from the sweep at ff_hot
+* Codes of the highest power-down current at ff_hot (design notes, section 1.10)
 .param cap_code=0 tail_code=31
 
 * Workaround: the run stops with 'timestep too small' at a clock edge while
