@@ -170,8 +170,12 @@ from on bench with the repaired pair and the first cut's bank read 2.087,
 2.094 and 1.659 uA at (0, 0), (0, 31) and (43, 0), and 1.275 uA at (85, 0),
 and the runs at (0, 16) and (43, 16) stopped. With the repaired bank the op
 point deck read 0.98, 0.95 and 0.57 uA at (0, 31), (64, 16) and (127, 0).
-The pd bench therefore holds (0, 31). The whole sweep (make pd-sweep) was not
-run on the merged design.
+The pd bench therefore holds (0, 31). The whole sweep (make pd-sweep, the pd
+bench at ff_hot and 85 C) on the merged design reads 0.847 to 0.853 uA over
+cap codes 0, 43, 85 and 127 and tail codes 0, 16 and 31. The highest is at
+(0, 31), and the whole grid lies within 0.7 % of it, because the header
+leaves the bank at 0.005 uA and the rest is the sequencer and the pair's
+reference, which no code moves.
 
 1.11 Notch pulled low at wake-up
 --------------------------------
@@ -256,9 +260,38 @@ bank and base-feed repairs were merged, and failed at ss_cold and ff_hot
 after. The same without gmin and the charge tolerance, at reltol=1e-3, ran
 ss_cold and ss_hot (0.057 uA) and failed at tt, ff_cold and ff_hot, and at
 every crossing of section 4 and every code of a four-point sweep at ff_hot.
-selft=0 on every HBT failed at ff_cold as well. The row powerdown_from_on
-holds this bench and stays open. The pd bench, from a power-down operating
-point at codes (0, 31), holds powerdown_current meanwhile.
+selft=0 on every HBT failed at ff_cold as well.
+
+Three more sets were then recorded, each from the same deck at tt, ss_cold
+and ff_hot (ss_hot and ff_cold give the same run at 85 C). A 0.2 ns largest
+step, at reltol=1e-3 or at the sign-off's 1e-4, ran tt (0.207 uA) and
+ss_cold (0.060 uA) and stopped at ff_hot (at 435 ns and 60 ns). Gear at
+reltol=1e-4 with the 1 ns step ran ff_hot (0.862 uA) and stopped at tt
+(473 ns) and ss_cold (360 ns). Backward Euler (Gear of order 1) at
+reltol=1e-3 ran tt (0.198 uA) and stopped at ss_cold (1.17 us) and ff_hot
+(423 ns, on Q1); at reltol=1e-4 it had reached 141 ns after 5 minutes and
+was stopped. Single changes tried at tt only: a 0.1 ns step (0.208 uA), the
+trapezoidal rule with a 0.2 ns step (0.207 uA), a 10 uV voltage tolerance
+(0.207 uA) and no rshunt (0.207 uA) ran; a 0.5 ns step, 20 or 500 Newton
+steps, a 100 pA current tolerance, gmin of 1e-10, a truncation tolerance of
+20, the voltage-based truncation test and KLU stopped.
+
+Two cut-down decks at ff_hot place the fault in the sequencer's cells. The
+amplifier with the enables from ideal sources, timed as the sequencer times
+them, ran the whole 4.5 us (0.469 uA). The sequencer and its four output
+buffers alone stopped at 273 ns, as the clock fell through the clock gate's
+AND, and stopped likewise with the clock, reset and enable driven through
+kit buffers, through 1 kOhm or directly, with 3 ns clock edges, with 10 fF
+at the pin and with 2 fF on the gated clock nets. The same sequencer ran at
+reltol=1e-4, and an AND with the clock gate alone and a chain of three reset
+flops alone each ran 4.5 us. Every stop cuts the step to about 1e-21 s, which
+points at a device model's evaluation, most likely that of the sg13_lv MOS in
+the sequencer's cells, rather than at the step size.
+
+So every corner has run under some set, with 0.862 uA worst, but no set runs
+every corner. The row powerdown_from_on holds this bench and stays open. The
+pd bench, from a power-down operating point at codes (0, 31), holds
+powerdown_current meanwhile.
 
 1.14 ready before the notch has settled
 ---------------------------------------
