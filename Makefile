@@ -12,11 +12,12 @@ BENCHES  := ac wakeup stability swing pd pd_from_on iip3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL      := rtl/sequencer.sv
+LAYOUTS  := notch_capbank negr_pair
 
-.PHONY: all netlists sim crossings pd-sweep montecarlo test unit signoff clean
+.PHONY: all netlists layout layout-png sim crossings pd-sweep montecarlo test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists build/sequencer.vvp build/synth/sequencer.spice
+all: netlists layout build/sequencer.vvp build/synth/sequencer.spice
 
 # ---------------------------------------------------------------------------
 # Leaf cells
@@ -26,6 +27,21 @@ netlists: $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch scripts/netlist.sh
 	scripts/netlist.sh $<
+
+# ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl scripts/layout.sh
+	scripts/layout.sh $<
+
+# Datasheet pictures of the drawn cells
+layout-png: layout $(LAYOUTS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd cell=$*
 
 # ---------------------------------------------------------------------------
 # Sequencer

@@ -29,15 +29,6 @@ C {lab_pin.sym} 400 -260 0 0 {name=l13 sig_type=std_logic lab=x}
 C {lab_pin.sym} 440 -230 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 -260 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {same as M1} 460 -280 0 0 0.20 0.20 {}
-T {estimated wire load} 800 -380 0 0 0.30 0.30 {}
-C {capa.sym} 840 -280 0 0 {name=C_wire_x value=5f m=1}
-C {lab_pin.sym} 840 -310 0 0 {name=l16 sig_type=std_logic lab=x}
-C {lab_pin.sym} 840 -250 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {estimated wire load (ideal)} 880 -300 0 0 0.20 0.20 {}
-C {capa.sym} 1140 -280 0 0 {name=C_wire_y value=5f m=1}
-C {lab_pin.sym} 1140 -310 0 0 {name=l18 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1140 -250 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {estimated wire load (ideal)} 1180 -300 0 0 0.20 0.20 {}
 T {reference} 0 -80 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 40 0 0 {name=M_ref l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 10 0 0 {name=l20 sig_type=std_logic lab=vdd}
