@@ -398,8 +398,11 @@ set block_a [block C_a $a_side [expr {$left - 3.0 - [block_size $a_side]}] $bott
 set block_fix [block C_fix $fix_side [expr {$right + 1.0}] $bottom]
 
 # C_fix top plates onto the bank's sheet
+# The strip's top edge lies in a gap between unit rows, since TopMetal1 must
+# clear the dummies' MIM by 0.6 um, whatever C_fix's size.
+set strip_top [expr {(floor(([lindex $block_fix 3] - 0.8) / $pitch - 0.5) + 0.5) * $pitch}]
 rect m6 $sheet_right [expr {[lindex $block_fix 1] + 0.8}] \
-    [expr {[lindex $block_fix 0] + 1.0}] [expr {[lindex $block_fix 3] - 0.8}]
+    [expr {[lindex $block_fix 0] + 1.0}] $strip_top
 
 # C_fix bottom plates down to the tap
 set strap_x [expr {$tap_right - 1.5}]
