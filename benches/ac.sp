@@ -28,7 +28,6 @@ Xdut     rf_in rf_out vcc vdd 0 bias_en load_en negr_en
 Xtrim    c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 0 trim_pins
 Xmixer   rf_out 0 mixer_input
 
-.include $ROOT/benches/bias_nodeset.spice
 .include $ROOT/benches/trim_search.spice
 
 .control

@@ -313,16 +313,20 @@ With both drawn cells extracted and C_fix unchanged (four 19.35 um units),
 the ac bench's trim search at tt moved from cap code 64 to 29, so the ss
 corners, at codes 27 and 28 on the schematic, would have run off the bottom
 of the bank. The extracted bank adds about 175 fF on y and 19 fF on x, and
-the pair 118 fF on each. C_fix's units are now 17.2 um, and the extracted
-trap trims at cap codes 58 (tt), 28 (ss_cold), 27 (ss_hot) and 105
-(ff_cold), from a run of the ac bench at the five corners. ff_hot's run of
-that pass failed (section 1.16). The bank's smallest code step after
-extraction is 0.60 to 0.64 of the mean step at the five corners (the
-bank_monotonic row of the trap's sign-off), against 0.81 to 0.83 on the
-schematic, because bit 0's plate couples to the neighbouring bits' straps.
+the pair 118 fF on each. With C_fix's units at 17.2 um, the extracted
+trap trimmed at cap codes 58 (tt), 28 (ss_cold), 27 (ss_hot), 105 (ff_cold)
+and 106 (ff_hot), from runs of the ac bench at the five corners, at least
+21 codes from either end. Those runs needed the operating-point help of
+section 1.16, and ss_hot's run in the clean-clone sign-off had three failed
+operating points after its search had picked the cap code, which void it. The macro's sign-off therefore still runs on the schematic,
+where 17.2 um units would put ff past the top of the bank, so C_fix is kept
+at 19.35 um there and in the layout until the extracted sign-off runs. With
+the 17.2 um units, the bank's smallest code step after extraction was 0.60
+to 0.64 of the mean step at the five corners (the bank_monotonic row of the
+trap's sign-off), against 0.81 to 0.83 on the schematic, because bit 0's plate couples to the neighbouring bits' straps.
 
-The wiring on x and y is 135.7 fF and 162.1 fF to fixed nodes, 19 % apart,
-from the two extracted netlists. y has 129.8 fF more to the bank's own
+The wiring on x and y was 135.7 fF and 162.1 fF to fixed nodes, 19 % apart,
+in the two extracted netlists with the 17.2 um units. y has 129.8 fF more to the bank's own
 switch nodes, which switches with the code as the bank does. Most of y's
 excess is the dummy ring's Metal5, which sits on y so that one TopMetal1
 sheet joins the array and C_fix.
@@ -334,14 +338,19 @@ With the pair extracted finger by finger (582 devices, 102 of them shorted
 dummies, against 71 in the schematic), the operating point of the macro
 failed at some trim codes, on Q1, after gmin stepping, source stepping and
 the transient operating point. The ac bench took 21 minutes over the five
-corners, and its runs at ss_hot and ff_hot were voided. The failing codes moved with every
-change. At ff_hot and tail code 16, without help cap code 48 failed, with a
+corners, and its runs at ss_hot and ff_hot were voided. The failing codes
+moved with every change. At ff_hot and tail code 16, without help cap code 48 failed, with a
 nodeset of the bias nodes codes 31, 63 and 95 failed, and 1 TOhm from
 every node mended one code and broke another. The pair alone, extracted,
 converged to the schematic's figures within 1 mV. The benches that start
-with the macro on (ac, stability, iip3) now include starting values of the
+with the macro on (ac, stability, iip3) were given starting values of the
 bias nodes and allow 1000 Newton steps for the first attempt, with which
-codes 20, 31, 48, 63 and 95 converged at ff_hot on the first try.
+codes 20, 31, 48, 63 and 95 converged at ff_hot on the first try. In the
+clean-clone sign-off with both, the ac bench still failed the operating
+point at ss_hot at tail codes 12, 13 and 19 (cap code 27), each failure
+taking minutes, so the run was voided. The layout keys and the starting
+values were taken out of the macro's sign-off again, and the macro's rows
+on the extracted trap stay open.
 
 2. Noise contributions at ss_hot
 ================================
