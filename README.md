@@ -41,11 +41,19 @@ outside the drawn core.
 ## 2. Results
 
 Every row below is judged by `signoff run signoff/zanotch.toml` at the five
-corners, on the schematic netlists of the leaf cells (no layout is drawn
-yet). The figures come from the clean-clone `.ci/run` of 2026-12-23 that
-ended SIGNOFF OPEN in 876 s on 8 cores, with the repairs of the design notes,
-sections 1.9 to 1.14. Every figure is from the schematic. "Worst" is the
-worst corner or mismatch sample.
+corners, on the schematic netlists of the leaf cells. The trap's two cells
+are drawn (section 2.1), but the macro's rows do not run on their extracted
+netlists yet, because the operating point fails at some trim codes with the
+extracted pair (design notes, section 1.16). The table's figures come from
+the earlier clean-clone `.ci/run` of 2026-12-23 (876 s on 8 cores), before
+the drawn core. The latest clean-clone run, on commit a3f1376 with the wire
+load estimates removed from the schematics, took 930 s on 8 cores and ended
+SIGNOFF OPEN for the macro and SIGNOFF PASS for the trap. In it every row
+that the table gives as met was met again, with these worst figures that
+moved: image_rejection_mismatch 53.1 dB (tt sample 7), function 40.9 dB
+(ff_cold), function_typical 46.9 dB and rejection_at_ready 40.9 dB (ff_cold).
+Every figure in this table is from the schematic. "Worst" is the worst
+corner or mismatch sample.
 
 | Row | Limit | tt | Worst | Netlist | Status |
 |---|---|---|---|---|---|
@@ -78,6 +86,38 @@ figure is the same at ff_cold and ff_hot because its row holds 85 C at every
 corner. The crossing and Monte Carlo records are in the design notes,
 sections 4 and 5.
 
+### 2.1 Drawn core
+
+The trap's two leaf cells are drawn by the Magic Tcl scripts in `layout/`
+on the kit's device generators. The pair's NMOS are one common-centroid row
+(ABBA halves of 12 fingers, a dummy finger at each end, a substrate tap
+ring), and the PMOS DAC is an array of 2 um by 1 um units with each bit
+mirrored about the array's centre and a dummy ring. The bank's 127 unit
+capacitors form one 16 by 8 common-centroid array inside a ring of dummy
+units, with C_a and C_fix beside it. `signoff run signoff/trap.toml` checks
+both cells, with figures from the same clean-clone run, which ended SIGNOFF
+PASS for the trap.
+
+| Cell | Size | Area | Wiring capacitance | DRC | LVS |
+|---|---|---|---|---|---|
+| notch_capbank | 190.3 x 86.2 um | 16404 um2 | 714.7 fF | 0 errors | match |
+| negr_pair | 134.9 x 206.4 um | 27835 um2 | 1483.1 fF | 0 errors | match |
+
+The trap's own rows, each on one extracted cell with its fixture at the
+five corners, are listed below.
+
+| Row | Limit | Worst | Netlist | Status |
+|---|---|---|---|---|
+| bank_monotonic (smallest code step over the mean step) | at least 0.5 | 0.603, ff_cold | extracted | met |
+| pair_settling (pair current within 1 % after negr_en, tail code 31) | at most 100 ns | 78.6 ns, ss_cold | extracted | met |
+
+The extraction adds 117 fF on x and 118 fF on y in the pair, and 19 fF on x
+and 174 fF on y in the bank, of which 130 fF couples y to the bank's own
+switch nodes. The planted fault that swaps the pair's cross-coupling in its
+layout script is caught by LVS. Plots of both layouts are in
+`doc/layout_notch_capbank.png` and `doc/layout_negr_pair.png`, made by
+`make layout-png`.
+
 ## 3. Ports
 
 The macro's ports are listed below. Logic inputs are 1.2 V CMOS levels.
@@ -97,13 +137,14 @@ The macro's ports are listed below. Logic inputs are 1.2 V CMOS levels.
 ## 4. Use
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with
-XSPICE and OSDI, xschem, Icarus Verilog, Yosys with read_slang and the
-`signoff` command. `signoff` is the project's sign-off tool. It judges every
+XSPICE and OSDI, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with
+read_slang and the `signoff` command. `signoff` is the project's sign-off tool. It judges every
 figure against the locked limits of the specification, and only a run whose
 last line reads SIGNOFF PASS is signed off.
 
 ```
 make sim     # every bench at tt, then the table of results
+make layout  # both drawn cells into build/layout/ (CELL.mag, CELL.gds)
 make test    # build from source, unit tests, signoff run on signoff/*.toml, open items
 ```
 
