@@ -352,6 +352,15 @@ taking minutes, so the run was voided. The layout keys and the starting
 values were taken out of the macro's sign-off again, and the macro's rows
 on the extracted trap stay open.
 
+1.17 TopMetal1 too near a dummy's MIM
+-------------------------------------
+
+With C_fix's units at 17.2 um, the TopMetal1 strip that joins C_fix's top
+plates to the bank's sheet ended 0.4 um below the MIM of a dummy unit at the
+array's right edge, and the kit's DRC deck reported MIM.e (TopMetal1 space
+to MIM at least 0.6 um). The strip's top edge now lies in the middle of a gap
+between unit rows, 0.9 um from either row's MIM, whatever C_fix's size.
+
 2. Noise contributions at ss_hot
 ================================
 
