@@ -14,10 +14,10 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL      := rtl/sequencer.sv
 LAYOUTS  := notch_capbank negr_pair
 
-.PHONY: all netlists layout layout-png sim crossings pd-sweep montecarlo test unit signoff clean
+.PHONY: all netlists layout merged layout-png sim crossings pd-sweep montecarlo test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists layout build/sequencer.vvp build/synth/sequencer.spice
+all: netlists layout merged build/sequencer.vvp build/synth/sequencer.spice
 
 # ---------------------------------------------------------------------------
 # Leaf cells
@@ -36,6 +36,15 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl scripts/layout.sh
 	scripts/layout.sh $<
+
+# The pair as Magic extracts it, with its parallel fingers merged, for the
+# macro's benches (design notes, "Operating point with the pair extracted")
+merged: build/merged/negr_pair.spice
+
+build/merged/negr_pair.spice: build/layout/negr_pair.gds build/netlist/negr_pair.spice scripts/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract signoff/trap.toml negr_pair > build/merged/extract.log 2>&1 || { cat build/merged/extract.log; exit 1; }
+	python3 scripts/merge_fingers.py build/extracted/negr_pair.spice $@
 
 # Datasheet pictures of the drawn cells
 layout-png: layout $(LAYOUTS:%=doc/layout_%.png)

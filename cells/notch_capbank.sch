@@ -21,10 +21,10 @@ C {lab_pin.sym} 40 -310 0 0 {name=l7 sig_type=std_logic lab=x}
 C {lab_pin.sym} 40 -250 0 0 {name=l8 sig_type=std_logic lab=cas}
 T {3.56 pF, near C_b at mid code so
 x and y swing in antiphase} 80 -300 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 40 -80 0 0 {name=C_fix model=cap_cmim w=19.35u l=19.35u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 40 -80 0 0 {name=C_fix model=cap_cmim w=17.2u l=17.2u m=4 spiceprefix=X}
 C {lab_pin.sym} 40 -110 0 0 {name=l9 sig_type=std_logic lab=y}
 C {lab_pin.sym} 40 -50 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {2.26 pF, puts mid code at 3.5 GHz at tt} 80 -100 0 0 0.20 0.20 {}
+T {1.78 pF, puts the extracted trap mid-bank at tt} 80 -100 0 0 0.20 0.20 {}
 T {binary bank} 0 60 0 0 0.30 0.30 {}
 C {sg13g2_pr/cap_cmim.sym} 40 180 0 0 {name=C_bit0 model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 40 150 0 0 {name=l15 sig_type=std_logic lab=y}

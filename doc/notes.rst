@@ -316,12 +316,14 @@ of the bank. The extracted bank adds about 175 fF on y and 19 fF on x, and
 the pair 118 fF on each. With C_fix's units at 17.2 um, the extracted
 trap trimmed at cap codes 58 (tt), 28 (ss_cold), 27 (ss_hot), 105 (ff_cold)
 and 106 (ff_hot), from runs of the ac bench at the five corners, at least
-21 codes from either end. Those runs needed the operating-point help of
-section 1.16, and ss_hot's run in the clean-clone sign-off had three failed
-operating points after its search had picked the cap code, which void it. The macro's sign-off therefore still runs on the schematic,
-where 17.2 um units would put ff past the top of the bank, so C_fix is kept
-at 19.35 um there and in the layout until the extracted sign-off runs. With
-the 17.2 um units, the bank's smallest code step after extraction was 0.60
+21 codes from either end. The first of those runs needed the operating-point
+help of section 1.16 and were voided at ss_hot, so for a while the macro's
+sign-off ran on the schematic with C_fix at 19.35 um. Since the pair is
+simulated with its fingers merged (section 1.16), C_fix is 17.2 um in the
+schematic and the layout, and the macro's sign-off runs on the extracted
+trap. A run of the ac bench at the five corners outside CI then trimmed at cap
+codes 58 (tt), 28 (ss_cold), 28 (ss_hot), 105 (ff_cold) and 106 (ff_hot).
+With the 17.2 um units, the bank's smallest code step after extraction was 0.60
 to 0.64 of the mean step at the five corners (the bank_monotonic row of the
 trap's sign-off), against 0.81 to 0.83 on the schematic, because bit 0's plate couples to the neighbouring bits' straps.
 
@@ -349,8 +351,25 @@ codes 20, 31, 48, 63 and 95 converged at ff_hot on the first try. In the
 clean-clone sign-off with both, the ac bench still failed the operating
 point at ss_hot at tail codes 12, 13 and 19 (cap code 27), each failure
 taking minutes, so the run was voided. The layout keys and the starting
-values were taken out of the macro's sign-off again, and the macro's rows
-on the extracted trap stay open.
+values were taken out of the macro's sign-off again.
+
+Cause: the count of separate devices, not the pair's sizes or its
+parasitics. A deck of the ac bench at ss_hot, cap code 27, with only an
+operating point at tail codes 0 and 12, failed with the extracted pair and
+the schematic bank, and ran with the extracted bank and the schematic pair.
+Leaving the 102 shorted dummies out of the extracted pair did not mend it;
+merging its parallel fingers did, both as one device of summed width with
+ng fingers and as one device of the finger's width with m fingers.
+
+Fix: scripts/merge_fingers.py writes Magic's extraction of the pair (from
+`signoff extract`) with each group of parallel fingers as one device of the
+finger's own w and l, m equal to the finger count and the group's junction
+areas and perimeters shared out per finger, and leaves out the shorted
+dummies. Every capacitor is kept. The macro's configuration gives that
+netlist as the pair's extracted netlist; the bank is simulated as Magic
+extracts it. The starting values and the extra Newton steps are not used.
+The ac bench then ran at all five corners with no failed operating point,
+in about 5 minutes with one core a corner.
 
 1.17 TopMetal1 too near a dummy's MIM
 -------------------------------------

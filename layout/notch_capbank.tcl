@@ -7,7 +7,7 @@ load notch_capbank
 box values 0 0 0 0
 
 # C_fix unit side, re-centred after extraction together with the schematic
-set fix_side 19.35
+set fix_side 17.2
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
