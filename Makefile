@@ -37,14 +37,15 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl scripts/layout.sh
 	scripts/layout.sh $<
 
-# The pair as Magic extracts it, with its parallel fingers merged, for the
-# macro's benches (design notes, "Operating point with the pair extracted")
-merged: build/merged/negr_pair.spice
+# The trap as Magic extracts it, with parallel fingers and MIM units merged,
+# for the macro's benches (design notes, "Operating point with the pair
+# extracted")
+merged: $(LAYOUTS:%=build/merged/%.spice)
 
-build/merged/negr_pair.spice: build/layout/negr_pair.gds build/netlist/negr_pair.spice scripts/merge_fingers.py
+build/merged/%.spice: build/layout/%.gds build/netlist/%.spice scripts/merge_fingers.py
 	@mkdir -p build/merged
-	signoff extract signoff/trap.toml negr_pair > build/merged/extract.log 2>&1 || { cat build/merged/extract.log; exit 1; }
-	python3 scripts/merge_fingers.py build/extracted/negr_pair.spice $@
+	signoff extract signoff/trap.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # Datasheet pictures of the drawn cells
 layout-png: layout $(LAYOUTS:%=doc/layout_%.png)

@@ -2,10 +2,10 @@
 # ---------------------------------------------------------------------------
 # merge_fingers.py -- parallel fingers of an extracted netlist as one device
 # ---------------------------------------------------------------------------
-# Magic extracts a multi-finger MOS device finger by finger. The pair cell
-# then holds 582 devices, and ngspice's operating point of the whole macro
+# Magic extracts a multi-finger MOS device finger by finger and a MIM array
+# unit by unit. The pair cell then holds 582 devices, and ngspice's operating point of the whole macro
 # fails at some trim codes (design notes, "Operating point with the
-# extracted pair"). This script writes the same netlist with every group of
+# pair extracted"). This script writes the same netlist with every group of
 # parallel fingers as one device of the finger's own w and l and m = the
 # number of fingers, which is how the kit's model multiplies a device:
 #
@@ -15,7 +15,10 @@
 #   ad, as, pd, ps        the group's totals divided by m, each finger's
 #                         drain and source taken as the group's first
 #                         finger's
-#   shorted dummies       a device whose four terminals are one net carries
+#   other devices         (MIM units) in parallel when their terminals are
+#                         the same in the same order and every parameter
+#                         is equal
+#   shorted dummies       a device whose terminals are all one net carries
 #                         no current and no charge, and is left out
 #
 # Every other line (capacitors, .subckt, .ends, comments) is kept as it is.
@@ -54,23 +57,28 @@ def logical_lines(text):
 
 
 def parse_device(line):
-    """(name, d, g, s, b, model, params) of an X or M line."""
+    """(name, terminals, model, params) of an X or M line."""
     fields = line.split()
-    if len(fields) < 6:
-        raise NetlistError(f"device with too few fields: {line}")
+    names = [f for f in fields if "=" not in f]
+    if len(names) < 4 or names != fields[:len(names)]:
+        raise NetlistError(f"device is not 'name nets model name=value...': {line}")
     params = {}
-    for field in fields[6:]:
-        if "=" not in field:
-            raise NetlistError(f"device field is no name=value: {line}")
+    for field in fields[len(names):]:
         key, value = field.split("=", 1)
         params[key.lower()] = value
-    for key in ("w", "l") + JUNCTION:
+    if "m" in params:
+        raise NetlistError(f"device already multiplied: {line}")
+    for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"device without {key}: {line}")
         number(params[key])
-    if "m" in params:
-        raise NetlistError(f"device already multiplied: {line}")
-    return fields[0], *fields[1:6], params
+    mos = len(names) == 6
+    for key in JUNCTION:
+        if mos and key not in params:
+            raise NetlistError(f"MOS device without {key}: {line}")
+        if key in params:
+            number(params[key])
+    return names[0], names[1:-1], names[-1], params
 
 
 def merge(text):
@@ -88,16 +96,20 @@ def merge(text):
             number(line.split()[3])
             kept.append(("line", line))
         elif head in ("X", "M"):
-            name, d, g, s, b, model, params = parse_device(line)
-            if d == g == s == b:
+            name, terminals, model, params = parse_device(line)
+            if len(set(terminals)) == 1:
                 continue
             others = tuple(sorted((k, v) for k, v in params.items() if k not in JUNCTION))
-            key = (model, g, b, frozenset((d, s)), others)
+            if len(terminals) == 4:
+                d, g, s, b = terminals
+                key = (model, g, b, frozenset((d, s)), others)
+            else:
+                key = (model, tuple(terminals), others)
             if key not in groups:
                 groups[key] = []
                 order.append(key)
                 kept.append(("group", key))
-            groups[key].append((name, d, s, params))
+            groups[key].append((name, terminals, params))
         else:
             raise NetlistError(f"unknown line: {line}")
 
@@ -107,19 +119,22 @@ def merge(text):
             out.append(item)
             continue
         fingers = groups[item]
-        name, drain, source, first = fingers[0]
-        model, gate, bulk = item[0], item[1], item[2]
+        name, terminals, first = fingers[0]
+        m = len(fingers)
+        rest = " ".join(f"{k}={v}" for k, v in first.items() if k not in JUNCTION)
+        if len(terminals) != 4:
+            out.append(f"{name} {' '.join(terminals)} {item[0]} {rest} m={m}")
+            continue
+        drain, gate, source, bulk = terminals
         total = dict.fromkeys(JUNCTION, 0.0)
-        for _, d, _, params in fingers:
+        for _, (d, _, _, _), params in fingers:
             same = d == drain
             total["ad"] += number(params["ad" if same else "as"])
             total["pd"] += number(params["pd" if same else "ps"])
             total["as"] += number(params["as" if same else "ad"])
             total["ps"] += number(params["ps" if same else "pd"])
-        m = len(fingers)
-        rest = " ".join(f"{k}={v}" for k, v in first.items() if k not in JUNCTION)
         junction = " ".join(f"{k}={total[k] / m:.6g}" for k in JUNCTION)
-        out.append(f"{name} {drain} {gate} {source} {bulk} {model} {rest} {junction} m={m}")
+        out.append(f"{name} {drain} {gate} {source} {bulk} {item[0]} {rest} {junction} m={m}")
     return "\n".join(out) + "\n"
 
 

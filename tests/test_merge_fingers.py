@@ -32,8 +32,9 @@ def devices(text):
     for line in text.splitlines():
         if line.startswith("X"):
             fields = line.split()
-            params = dict(f.split("=") for f in fields[6:])
-            found[fields[0]] = (fields[1:6], params)
+            names = [f for f in fields if "=" not in f]
+            params = dict(f.split("=") for f in fields[len(names):])
+            found[fields[0]] = (names[1:], params)
     return found
 
 
@@ -92,6 +93,22 @@ class MergeTest(unittest.TestCase):
                     "Cw0 x y\n"):
             with self.assertRaises((merge_fingers.NetlistError, ValueError)):
                 merge_fingers.merge(bad)
+
+    def test_capacitor_units(self):
+        text = """\
+.subckt bank y sw vss
+X0 y sw cap_cmim l=3.4u w=3.4u
+X1 y sw cap_cmim l=3.4u w=3.4u
+X2 sw y cap_cmim l=3.4u w=3.4u
+X3 y sw cap_cmim l=5u w=3.4u
+X4 y y cap_cmim l=3.4u w=3.4u
+.ends bank
+"""
+        merged = devices(merge_fingers.merge(text))
+        self.assertEqual(sorted(merged), ["X0", "X2", "X3"])
+        self.assertEqual(merged["X0"][1]["m"], "2")
+        self.assertEqual(merged["X2"][0][:2], ["sw", "y"])
+        self.assertEqual(merged["X3"][1]["m"], "1")
 
     def test_command_fails_on_missing_and_garbled_input(self):
         with tempfile.TemporaryDirectory() as folder:
