@@ -14,7 +14,7 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL      := rtl/sequencer.sv
 LAYOUTS  := notch_capbank negr_pair
 
-.PHONY: all netlists layout merged layout-png sim crossings pd-sweep montecarlo test unit signoff clean
+.PHONY: all netlists layout merged layout-png sim crossings pd-sweep montecarlo plots flow test unit signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists layout merged build/sequencer.vvp build/synth/sequencer.spice
@@ -112,6 +112,23 @@ montecarlo: all
 	    -j $(JOBS) --out build/montecarlo > build/montecarlo.log 2>&1; status=$$?; \
 	grep -E '^ac ' build/montecarlo.log; \
 	cat build/montecarlo/spec/table.md; exit $$status
+
+# Sequencer through the stock OpenROAD flow into build/flow
+flow:
+	python3 flow/run_flow.py
+
+# Datasheet curves at tt and the corners of lowest gain and rejection, and
+# the wake-up at tt (matplotlib needed)
+PLOT_CORNERS := tt,ss_hot,ff_cold
+
+plots: all
+	@mkdir -p build/plots
+	@signoff sim benches/plots.toml curves --corner $(PLOT_CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/plots/curves > build/plots/curves.log 2>&1 || { tail -n 20 build/plots/curves.log; exit 1; }
+	@signoff sim benches/plots.toml wakeup --corner tt --samples 0 -j 1 \
+	    --out build/plots/wakeup > build/plots/wakeup.log 2>&1 || { tail -n 20 build/plots/wakeup.log; exit 1; }
+	python3 scripts/plots.py build/plots/curves build/plots/wakeup doc \
+	    "make plots, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -77,10 +77,16 @@ Cready      ready   0 10f
 set num_threads=1
 alterparam search = 0
 reset
-save v(rf_out) v(vcc) v(vdd) i(Vcc) i(Vdd) v(ready)
+save v(rf_out) v(vcc) v(vdd) i(Vcc) i(Vdd) v(ready) v(bias_en) v(load_en) v(negr_en)
 tran 10p 1.6u
 let power = -(v(vcc)*i(Vcc) + v(vdd)*i(Vdd))
 let ready_level = v(ready) / ready_full
 wrdata wakeup.txt v(rf_out) power ready_level
+
+* enables for the datasheet's wake-up plot
+let bias_level = v(bias_en) / ready_full
+let load_level = v(load_en) / ready_full
+let negr_level = v(negr_en) / ready_full
+wrdata wakeup_enables.txt bias_level load_level negr_level ready_level
 .endc
 .end

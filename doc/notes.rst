@@ -361,15 +361,24 @@ Leaving the 102 shorted dummies out of the extracted pair did not mend it;
 merging its parallel fingers did, both as one device of summed width with
 ng fingers and as one device of the finger's width with m fingers.
 
-Fix: scripts/merge_fingers.py writes Magic's extraction of the pair (from
+Fix: scripts/merge_fingers.py writes Magic's extraction of a cell (from
 `signoff extract`) with each group of parallel fingers as one device of the
 finger's own w and l, m equal to the finger count and the group's junction
 areas and perimeters shared out per finger, and leaves out the shorted
 dummies. Every capacitor is kept. The macro's configuration gives that
-netlist as the pair's extracted netlist; the bank is simulated as Magic
-extracts it. The starting values and the extra Newton steps are not used.
-The ac bench then ran at all five corners with no failed operating point,
-in about 5 minutes with one core a corner.
+netlist as the pair's extracted netlist. The starting values and the extra
+Newton steps are not used. The ac bench then ran at all five corners with
+no failed operating point, in about 5 minutes with one core a corner.
+
+With only the pair merged, the first clean-clone run on the extracted trap
+was stopped once the wakeup bench had run close to its 20 minutes at
+ss_hot, ff_cold and ff_hot, against 7 to 14 minutes on the schematic, and
+the swing bench took about three times its schematic time. The bank, as
+Magic extracts it, holds 328 devices (140 switch fingers and 188 MIM units,
+dummies included), against 26 once merged, so the bank's netlist is merged
+the same way: parallel MIM units with the same plates in the same order
+become one cap_cmim with m units, and the dummy units, whose plates are
+both on y, are left out.
 
 1.17 TopMetal1 too near a dummy's MIM
 -------------------------------------
