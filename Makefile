@@ -8,13 +8,13 @@ export TMPDIR ?= /tmp
 
 CELLS    := lna_core lna_bias level_shifter notch_capbank negr_pair
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES  := ac wakeup stability swing pd pd_from_on iip3
+BENCHES  := ac wakeup stability swing pd pd_from_on iip3 model
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL      := rtl/sequencer.sv
 LAYOUTS  := notch_capbank negr_pair
 
-.PHONY: all netlists layout merged layout-png sim crossings pd-sweep montecarlo plots flow test unit signoff clean
+.PHONY: all netlists layout merged layout-png sim crossings pd-sweep montecarlo plots flow model-params test unit signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists layout merged build/sequencer.vvp build/synth/sequencer.spice
@@ -112,6 +112,12 @@ montecarlo: all
 	    -j $(JOBS) --out build/montecarlo > build/montecarlo.log 2>&1; status=$$?; \
 	grep -E '^ac ' build/montecarlo.log; \
 	cat build/montecarlo/spec/table.md; exit $$status
+
+# The model's typical parameters, committed for the logic bench
+model-params: all
+	@signoff sim signoff/zanotch.toml model --corner tt --samples 0 -j 1 \
+	    --out build/model > build/model.log 2>&1 || { tail -n 20 build/model.log; exit 1; }
+	cp build/model/spec/model/tt/params.txt model/params_tt.txt
 
 # Sequencer through the stock OpenROAD flow into build/flow
 flow:

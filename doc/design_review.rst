@@ -104,7 +104,8 @@ was eased for any of them.
      - The port table states that clk must run while enable is high and for
        at least 12 cycles after enable falls. The rule is in the sequencer's
        source.
-     - the sequencer's logic bench, not built yet and listed as pending
+     - the logic bench's clock_stop_after_12_cycles check, and its record
+       that bias_en stays high when clk stops 8 cycles after enable falls
 
 2. Findings on the first cut
 ============================
@@ -201,16 +202,19 @@ it. Its findings and their coverage are below.
        judge when ready rises, and an image taken at 3.50 GHz alone reads
        about 6 dB high.
      - high
-     - For the behavioural model, which is not built yet. The transistors
-       are judged by rejection_at_ready now.
-     - the logic bench's ready check, pending, and the rejection_at_ready
-       row
+     - The model's rejection settles after negr_en with the pair's own
+       time constant from a transient of negr_pair with its bank, and its
+       image gain is the highest of 3.49, 3.50 and 3.51 GHz.
+     - the logic bench's ready_when_settled check (weak at tt, where the
+       pair settles in about 9 ns, so a ready count of 2 would still pass
+       it) and the rejection_at_ready row at every corner
    * - P3
      - A doubled tank capacitor moves the model's gain as much as the
        transistors', so gain_error_db would not show it.
      - medium
-     - For the behavioural model, which is not built yet.
-     - two fault entries of the load-tank patch, pending
+     - The model bench prints the model's own gain, held by the project's
+       row model_gain (at least 18 dB).
+     - the fault entries load_tank_gain and load_tank_model
    * - P4
      - With the bank quiet in power-down, the off bits' drains start at 0 V
        and the first cut's 0.3 by 2 um pull-ups left the notch two codes
