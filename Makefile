@@ -129,12 +129,12 @@ PLOT_CORNERS := tt,ss_hot,ff_cold
 
 plots: all
 	@mkdir -p build/plots
-	@signoff sim benches/plots.toml curves --corner $(PLOT_CORNERS) --samples 0 -j $(JOBS) \
-	    --out build/plots/curves > build/plots/curves.log 2>&1 || { tail -n 20 build/plots/curves.log; exit 1; }
-	@signoff sim benches/plots.toml wakeup --corner tt --samples 0 -j 1 \
-	    --out build/plots/wakeup > build/plots/wakeup.log 2>&1 || { tail -n 20 build/plots/wakeup.log; exit 1; }
-	python3 scripts/plots.py build/plots/curves build/plots/wakeup doc \
-	    "make plots, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"
+	@run="make plots, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"; \
+	signoff sim benches/plots.toml curves --corner $(PLOT_CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/plots/curves > build/plots/curves.log 2>&1 || { tail -n 20 build/plots/curves.log; exit 1; }; \
+	signoff sim benches/plots.toml wakeup --corner tt --samples 0 -j 1 \
+	    --out build/plots/wakeup > build/plots/wakeup.log 2>&1 || { tail -n 20 build/plots/wakeup.log; exit 1; }; \
+	python3 scripts/plots.py build/plots/curves build/plots/wakeup doc "$$run"
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

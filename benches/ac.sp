@@ -51,10 +51,13 @@ set rejection_db = "$&rejection_db"
 set s11_db = "$&s11_worst"
 
 * noise figure
-* The noise referred to the source is integrated over 5.19 to 5.21 GHz and
-* divided by the band, since the spectrum's plot name changes from run to run.
+* The input-referred density squared is averaged over 5.19 to 5.21 GHz.
+* ngspice's integrated total read NaN at ss MOS with bcs passives and HBT at
+* -40 C while the spectrum was sound, so the spectrum is used. It is the plot
+* before the integrated one, whose name changes from run to run.
 noise v(rf_out) Vsrc lin 21 5.19e9 5.21e9
-let nf_db = 10*log10(1 + inoise_total^2/(4*1.380649e-23*290*50*20e6))
+setplot previous
+let nf_db = 10*log10(1 + mean(inoise_spectrum^2)/(4*1.380649e-23*290*50))
 
 echo "gain_db = $gain_db"
 echo "rejection_db = $rejection_db"

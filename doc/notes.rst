@@ -389,6 +389,34 @@ array's right edge, and the kit's DRC deck reported MIM.e (TopMetal1 space
 to MIM at least 0.6 um). The strip's top edge now lies in the middle of a gap
 between unit rows, 0.9 um from either row's MIM, whatever C_fix's size.
 
+1.18 Flow: power grid on a small core
+-------------------------------------
+
+With the core sized from 30 % utilisation (about 53 um square), the stock
+flow stopped in the power grid step (PDN-0185), because the platform's
+TopMetal straps at their 75.6 um pitch did not fit. The die is now fixed at
+110 um square with a 75 um core, about a fifth of it filled.
+
+1.19 Flow: hold repair on enable
+--------------------------------
+
+Without exceptions on the clock stop and the clock gate, the flow's hold
+repair stacked about 20 delay cells on enable's path into them and still
+ended 7.9 ns short at the fast corner. enable reaches both gates
+unsynchronised by design, so those paths are false, and the AND gate's
+inferred gating hold check is cut. The flow's timer also cuts a loop from
+the registers through the awake logic to their own clock pins, so paths from
+the registers into the clock stop and the clock gate's enable are not timed
+by the flow (datasheet, section 9).
+
+1.20 Icarus 13 in the model's benches
+-------------------------------------
+
+Icarus 13 could not pass a module's string parameter on to the model's
+PARAMS ("Unable to bind variable"), so both benches give the parameter file
+as a macro. Its $isunknown returned 1 on one bit of an automatic vector, so
+the reset test tests each output by name.
+
 2. Noise contributions at ss_hot
 ================================
 
@@ -471,12 +499,15 @@ outside CI at six crossings of the specification's ranges by
 (slow and cold at high supply, fast and hot at low supply, and slow MOS
 against bcs passives and HBT, fast MOS against wcs, each cold and hot). The
 pd bench runs at 85 C at every crossing, as its row does. The table below
-gives the figures on the repaired schematic. Every figure meets its row
-except the pd bench at ss_cold_high, whose operating point failed (run at
-85 C, so ss MOS with wcs passives at 1.89 V). The pd bench now sets rshunt
-to 1e12, and that case then read 0.048 uA (run once by hand from the
-crossing's deck). The power-down from on bench failed to converge at all six
-crossings (section 1.13).
+gives the figures of the run on the extracted trap with C_fix at 17.2 um
+(``make crossings`` on 2026-12-23, commit 60902d3). Every figure meets its
+row. In that run the ac bench at ss_bcs_cold was voided: ngspice's
+integrated input noise read NaN there while the noise spectrum was sound
+(0.554 nV per root Hz at 5.2 GHz), and the noise figure's log10 failed. The
+ac bench now averages the spectrum over the band in place of the integrated
+total (1.41 dB at that crossing, and 2.041 dB at tt against 2.0406 dB from
+the total), and the crossing's ac bench was rerun alone with that change.
+The power-down from on bench was not run at the crossings (section 1.13).
 
 .. list-table::
    :header-rows: 1
@@ -491,59 +522,64 @@ crossings (section 1.13).
      - vce_max_v
      - pd current_ua
    * - ss_cold_high: ss, wcs, wcs, -40 C, 1.89 V, 1.26 V
-     - 28, 19
-     - 27.9
-     - 53.7
-     - -16.5
-     - 1.85
-     - 3.9e-8
-     - 1.200
-     - op failed, 0.048 with rshunt
+     - 28, 20
+     - 28.0
+     - 53.5
+     - -16.3
+     - 1.80
+     - 5.5e-9
+     - 1.207
+     - 0.047
    * - ff_hot_low: ff, bcs, bcs, 85 C, 1.71 V, 1.14 V
-     - 113, 19
-     - 28.3
+     - 105, 20
+     - 28.4
      - 54.6
-     - -16.5
-     - 2.24
-     - 6.3e-5
-     - 1.183
+     - -16.8
+     - 2.19
+     - 3.6e-5
+     - 1.190
      - 0.79
    * - ss_bcs_cold: ss, bcs, bcs, -40 C, 1.71 V, 1.14 V
-     - 113, 19
-     - 29.1
-     - 52.1
-     - -14.9
-     - 1.43
-     - 1.6e-7
-     - 1.358
-     - 0.043
+     - 105, 19
+     - 29.2
+     - 51.0
+     - -15.0
+     - 1.41 (rerun)
+     - 3.1e-9
+     - 1.364
+     - 0.044
    * - ss_bcs_hot: ss, bcs, bcs, 85 C, 1.71 V, 1.14 V
-     - 114, 21
-     - 28.3
-     - 54.5
-     - -16.5
-     - 2.24
-     - 2.8e-7
-     - 1.178
-     - 0.043
+     - 105, 21
+     - 28.4
+     - 54.2
+     - -16.8
+     - 2.19
+     - 4.6e-7
+     - 1.185
+     - 0.044
    * - ff_wcs_cold: ff, wcs, wcs, -40 C, 1.89 V, 1.26 V
-     - 27, 19
-     - 27.8
-     - 53.6
-     - -16.5
-     - 1.85
-     - 2.7e-9
-     - 1.209
+     - 28, 20
+     - 27.9
+     - 52.8
+     - -16.3
+     - 1.81
+     - 6.8e-8
+     - 1.210
      - 0.85
    * - ff_wcs_hot: ff, wcs, wcs, 85 C, 1.89 V, 1.26 V
-     - 28, 21
-     - 26.3
-     - 54.0
+     - 29, 22
+     - 26.5
+     - 54.6
      - -14.0
-     - 2.94
-     - 6.9e-5
-     - 1.267
+     - 2.85
+     - 3.7e-5
+     - 1.265
      - 0.85
+
+On the schematic, before the drawn trap, the same crossings trimmed at cap
+codes 27 to 28 and 113 to 114, and every figure met its row except the pd
+bench at ss_cold_high, whose operating point failed until the pd bench set
+rshunt to 1e12 (0.048 uA after).
 
 Before these repairs the first cut's ac bench at ff_wcs_hot lost its
 operating point at one step of the trim search (cap code 29, tail code 28),

@@ -7,14 +7,11 @@
 import os
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import tones  # noqa: E402
+
+plt = None
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 STYLE = {"tt": "-", "ss_hot": "--", "ff_cold": ":"}
@@ -49,10 +46,10 @@ def read_codes(path):
     return codes, rejection
 
 
-def finish(figure, axes, title, run_name, path):
+def finish(figure, axes, title, run_name, path, legend="best"):
     axes.set_title(f"{title}\n({run_name})", fontsize=9)
     axes.grid(True, linewidth=0.4)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=8, loc=legend)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
@@ -86,10 +83,11 @@ def rejection_codes(run, out, run_name):
         codes, rejection = read_codes(run_file(run, "curves", corner, "curves_codes.txt"))
         axes.plot(codes, rejection, "C0" + STYLE[corner], marker=".", label=corner)
     axes.axhline(35, color="k", linewidth=0.6, label="limit, 35 dB")
+    axes.set_ylim(30, None)
     axes.set_xlabel("cap_trim code")
     axes.set_ylabel("image rejection (dB)")
     finish(figure, axes, "Image rejection near the trimmed code", run_name,
-           os.path.join(out, "plot_rejection_codes.png"))
+           os.path.join(out, "plot_rejection_codes.png"), legend="lower center")
 
 
 def wakeup(run, out, run_name):
@@ -114,6 +112,7 @@ def wakeup(run, out, run_name):
     for k, (label, values) in enumerate(zip(labels, enables)):
         upper.plot([t * 1e6 for t in enable_times], [v + 1.5 * k for v in values], label=label)
     upper.set_yticks([])
+    upper.set_ylim(-0.3, 1.5 * len(labels) + 0.8)
     upper.legend(fontsize=7, ncol=4, loc="upper left")
     upper.set_title(f"Wake-up at {WAKEUP_CORNER}\n({run_name})", fontsize=9)
     lower.plot(centres, rejection, "C0.-", label=f"rejection, {WINDOW_NS:.0f} ns windows")
@@ -132,6 +131,13 @@ def main(argv):
         print("usage: plots.py CURVES_RUN WAKEUP_RUN OUT_FOLDER RUN_NAME", file=sys.stderr)
         return 2
     curves, wakeup_run, out, run_name = argv[1:]
+
+    # matplotlib only for drawing, so the readers load without it
+    global plt
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
     try:
         gain_and_match(curves, out, run_name)
         noise_figure(curves, out, run_name)
