@@ -2,9 +2,9 @@
 .. notes.rst -- design failures met, with cause and fix
 .. ---------------------------------------------------------------------------
 
-===================
+====================
 Zanotch design notes
-===================
+====================
 
 1. Design failures
 ==================
@@ -416,6 +416,17 @@ Icarus 13 could not pass a module's string parameter on to the model's
 PARAMS ("Unable to bind variable"), so both benches give the parameter file
 as a macro. Its $isunknown returned 1 on one bit of an automatic vector, so
 the reset test tests each output by name.
+
+1.21 Planted fault voided by the drawn pair
+-------------------------------------------
+
+Once the macro's benches simulated the drawn pair, the diode-connected pair's
+patch, which changed only the schematic, no longer matched the layout, and
+sign-off voided every run of the fault (the extracted netlist is not an
+extraction of the patched cell) instead of seeing image_rejection fail. The
+patch now makes the same slip in the layout script as well, and the fault's
+build remakes the extracted netlist (make netlists merged). Run by hand in a
+patched copy, the ac bench at tt then read 22.7 dB of rejection.
 
 2. Noise contributions at ss_hot
 ================================

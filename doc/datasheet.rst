@@ -1,0 +1,504 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst -- Zanotch image-reject LNA macro datasheet
+.. ---------------------------------------------------------------------------
+
+=====================================================
+Zanotch 5.2 GHz image-reject LNA macro, IHP SG13G2
+=====================================================
+
+1. Description
+==============
+
+Zanotch is a low-noise amplifier hard macro for an 802.11a superheterodyne
+receiver with a 0.85 GHz IF and a low-side LO, so the image lies at 3.5 GHz.
+A single npn13G2 cascode amplifies the 5.15 to 5.35 GHz band from the input
+pad into the mixer. A series LC trap on the cascode node sinks the image
+current before it reaches the common-base device. A cross-coupled sg13_lv
+NMOS pair cancels most of the trap coil's loss, so the notch is deep enough
+for 35 dB of image rejection after trim. A 7-bit cap_cmim bank places the
+notch and a 5-bit current DAC sets the pair's negative resistance. Both are
+static trim pins. A SystemVerilog sequencer clocked at 40 MHz brings up the
+bias, the load supply and the pair in that order and takes them down in
+reverse.
+
+The signal path is shown below. The four coils are lumped models with a Q
+of 10 at 5.2 GHz, outside the drawn core.
+
+::
+
+  vcc --[header]-- vcc_sw --[Lload 0.6 nH]-- Q2 collector --||-- rf_out (mixer: 1 kOhm || 200 fF)
+  rf_in --[LB 3.55 nH]--||-- Q1 base            Q2 base at vcc - 0.04 V
+  Q1 emitter --[LE 0.1 nH]-- vss                 cas = Q1 collector = Q2 emitter
+                                                   |
+                                                  C_a
+                                                   |
+                        negr_pair across x, y      x --[Ltrap 1 nH]-- y
+                                                                      |
+                                                          C_fix + 7-bit bank
+                                                                      |
+                                                                     vss
+
+2. Ports
+========
+
+The macro's ports are listed below. Logic inputs are 1.2 V CMOS levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rf_in
+     - input
+     - RF input pad with 2 kV ESD diodes, for a 50 Ohm source
+   * - rf_out
+     - output
+     - to the mixer input, AC coupled
+   * - vcc
+     - supply
+     - 1.8 V: cascode, bias and level shifters
+   * - vdd
+     - supply
+     - 1.2 V: pair, trim switches and logic
+   * - vss
+     - supply
+     - ground
+   * - clk
+     - input
+     - 40 MHz sequencer clock; it must run while enable is high and for at
+       least 12 cycles after enable falls
+   * - rst_n
+     - input
+     - asynchronous reset, active low, clears every enable at once
+   * - enable
+     - input
+     - asynchronous; 1 turns the amplifier on
+   * - cap_trim[6:0]
+     - input
+     - static notch capacitor code
+   * - tail_trim[4:0]
+     - input
+     - static pair current code
+   * - ready
+     - output
+     - asserted once the pair is on and the image rejection has settled
+
+3. Operating conditions
+=======================
+
+Every figure of section 4 is held at the five corners below. The trap's
+MIM capacitors and rppd resistors follow the passives' corner, and the
+npn13G2 devices the HBT corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Passives, HBT
+     - vcc
+     - vdd
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 1.80 V
+     - 1.20 V
+     - 27 C
+   * - ss_cold
+     - ss
+     - wcs
+     - 1.71 V
+     - 1.14 V
+     - -40 C
+   * - ss_hot
+     - ss
+     - wcs
+     - 1.71 V
+     - 1.14 V
+     - 85 C
+   * - ff_cold
+     - ff
+     - bcs
+     - 1.89 V
+     - 1.26 V
+     - -40 C
+   * - ff_hot
+     - ff
+     - bcs
+     - 1.89 V
+     - 1.26 V
+     - 85 C
+
+4. Electrical characteristics
+=============================
+
+Every row of the specification, and the project's own rows, is listed
+below with its limit, its typical figure, its worst figure and where that
+was met, from the clean-clone ``.ci/run`` of commit f34dfb5 on 2026-12-23. The Netlist column is the sign-off's own label.
+"schematic" marks the transistor rows, simulated with the trap's two drawn
+cells as extracted (section 8) and the cells that are not drawn yet
+(lna_core, lna_bias, level_shifter) from their schematics. model_agreement
+and model_gain are figures of the behavioural model (section 7) on block
+runs of that same netlist, and "configured" marks the logic and flow rows
+(section 9), which no process corner bears on. powerdown_from_on is the one
+row open (section 10). Stretch rows gate nothing.
+
+.. include:: results_zanotch.rst
+
+Gain is the voltage gain from the matched input pad to the mixer input
+(1 kOhm in parallel with 200 fF). Image rejection is the gain at 5.2 GHz
+less the highest gain from 3.49 to 3.51 GHz, after that corner's trim. The
+noise figure is estimated from ngspice's .noise with a noiseless source
+resistor, integrated over 5.19 to 5.21 GHz. The function rows are the
+wanted over image output ratio in the time domain for equal -30 dBm tones
+after wake-up, and rejection_at_ready is the same ratio in the first 20 ns
+after ready rises.
+
+The curves below are from the curves bench after each corner's own trim,
+at tt and at the corners of lowest gain (ss_hot) and lowest rejection
+(ff_cold), and from the wakeup bench at tt.
+
+.. figure:: plot_gain_s11.png
+
+   Gain and S11 from 3 to 6 GHz (make plots, 2026-12-23, commit 60902d3).
+
+.. figure:: plot_nf.png
+
+   Noise figure from 5.0 to 5.4 GHz (make plots, 2026-12-23, commit 60902d3).
+
+.. figure:: plot_rejection_codes.png
+
+   Image rejection against cap_trim, 12 codes either side of each corner's
+   trimmed code at its trimmed tail code (make plots, 2026-12-23, commit 60902d3).
+
+.. figure:: plot_wakeup.png
+
+   Wake-up at tt: the enables and the wanted over image output ratio in
+   10 ns windows (make plots, 2026-12-23, commit 60902d3).
+
+5. Power states and sequencing
+==============================
+
+In power-down the vcc_sw header is open and vcc_sw is held at ground, both
+HBT bases are pulled down, the pair has no reference current and every DAC
+gate is at vdd, so every HBT node sits at ground and only leakage flows.
+Power-up runs in three phases. bias_en releases the bases and starts the
+bias reference. load_en then closes the header, whose gate is slowed to a
+ramp of about 20 ns so that vcc_sw rises without ringing the load tank.
+negr_en last turns the pair on, and ready follows once the pair's current,
+and with it the notch, has settled. Power-down runs in reverse, and the
+header opens before the bases fall.
+
+The sequencer synchronises enable in two flops and then counts clk cycles
+as listed below. A new enable during a count restarts the sequence from the
+current phase, and rst_n clears every output at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Output
+     - Cycles of clk
+     - Time at 40 MHz
+   * - enable rises, after the synchroniser
+     - bias_en rises
+     - 2 to 3
+     - 50 to 75 ns
+   * - bias_en rises
+     - load_en rises
+     - 4
+     - 100 ns
+   * - load_en rises
+     - negr_en rises
+     - 8
+     - 200 ns
+   * - negr_en rises
+     - ready rises
+     - 4
+     - 100 ns
+   * - enable falls, after the synchroniser
+     - negr_en and ready fall
+     - 2 to 3
+     - 50 to 75 ns
+   * - negr_en falls
+     - load_en falls
+     - 2
+     - 50 ns
+   * - load_en falls
+     - bias_en falls
+     - 4
+     - 100 ns
+
+The clock passes an sg13g2_and2_1 and then an sg13g2_lgcp_1 gate, both
+enabled while enable is high or any state is away from idle, so an idle
+sequencer draws no clock power. clk must therefore keep running for at
+least 12 cycles after enable falls. If it stops earlier, the enables freeze
+and the amplifier stays on.
+
+6. Trim procedure
+=================
+
+The notch is trimmed once for each part with the amplifier on and a tone at
+3.5 GHz into the pad, watching the image at the mixer input.
+
+1. Set tail_trim to 16 and search cap_trim by bisection for the deepest
+   notch nearest 3.50 GHz. The bank's code steps are monotonic after
+   extraction (the trap sign-off's bank_monotonic row), so bisection holds.
+2. At that cap_trim, step tail_trim from 0 to 31 and keep the code of the
+   lowest image gain from 3.49 to 3.51 GHz.
+3. At that tail_trim, try cap_trim 4 codes either side and keep the best.
+
+This is the search that every bench runs in its own deck. At the five
+corners it settles at the codes below, from the ac bench's runs on the
+extracted trap, at least 21 codes from either end of the bank.
+
+The trim codes found at each corner are listed below, from the ac bench in
+the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cap_trim
+     - tail_trim
+   * - tt
+     - 58
+     - 20
+   * - ss_cold
+     - 28
+     - 25
+   * - ss_hot
+     - 28
+     - 28
+   * - ff_cold
+     - 105
+     - 14
+   * - ff_hot
+     - 106
+     - 16
+
+7. Behavioural model
+====================
+
+model/zanotch_model.sv is a real-number SystemVerilog model for the chip's
+top-level simulations. It carries the wanted and the image tone as real
+amplitudes, from the pad (wanted_in, image_in) to the mixer input
+(wanted_out, image_out), and has the macro's logic ports. Its logic is the
+sequencer's own RTL. The gain at each tone is the magnitude of a product of
+three block figures, each a complex number from a short AC run of its own
+blocks at the corner:
+
+* gm, the input stage's transconductance from the pad into an AC-grounded
+  collector,
+* share, the part of Q1's current that reaches Q2's emitter against the
+  trap's admittance at the cascode node, with the pair on and with it off,
+* load, the collector's transimpedance into the mixer input.
+
+The rejection is the gain at 5.2 GHz less the highest gain at 3.49, 3.50
+and 3.51 GHz. After load_en the gain follows the load supply's first-order
+settling, and after negr_en the share moves from its pair-off to its pair-on
+figure with the pair's own time constant, so the model's rejection when ready
+rises can be judged. The model also brings out the sequencer's enables and
+its present gain_db, rejection_db and settled_rejection_db for benches.
+
+The parameters come from a text file given by the PARAMS parameter, one
+name and value to a line. The model stops at time zero if the file is
+missing, a line does not parse or a figure is absent. The model bench
+(benches/model.py) writes one file for each corner from its own trim search
+and block runs, and model/params_tt.txt is the typical one, remade by
+``make model-params``. The figures hold at the trim codes written in the file,
+and the model warns when bias_en rises with other codes on its trim pins.
+
+The model bench also runs the whole circuit's AC gain at 5.2 GHz at the same
+codes, in a separate simulation, and prints the difference as gain_error_db.
+Its figures at each corner are listed below, from the clean-clone ``.ci/run`` of commit f34dfb5 on 2026-12-23. wakeup_us is the
+model's time from enable to within 1 dB of its final gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_db
+     - gain_error_db
+     - rejection_db
+     - wakeup_us
+     - Load supply tau
+     - Pair tau
+   * - tt
+     - 29.80
+     - 0.22
+     - 54.24
+     - 0.362
+     - 34.3 ns
+     - 9.0 ns
+   * - ss_cold
+     - 27.70
+     - 0.06
+     - 52.29
+     - 0.366
+     - 42.8 ns
+     - 14.7 ns
+   * - ss_hot
+     - 26.30
+     - 0.04
+     - 54.44
+     - 0.367
+     - 39.8 ns
+     - 12.3 ns
+   * - ff_cold
+     - 28.96
+     - 0.30
+     - 49.72
+     - 0.261
+     - 29.7 ns
+     - 6.9 ns
+   * - ff_hot
+     - 28.27
+     - 0.30
+     - 52.82
+     - 0.269
+     - 28.0 ns
+     - 6.4 ns
+
+With the load tank's capacitor doubled (the planted fault of section 10),
+the model's gain at tt falls to 13.2 dB and the circuit's to 13.4 dB, so
+gain_error_db stays small while the model_gain row fails.
+
+8. Layout
+=========
+
+The trap's two leaf cells are drawn by short Magic Tcl scripts on the kit's
+device generators (``make layout``). The pair's NMOS are one common-centroid
+row of ABBA halves of 12 fingers with a dummy finger at each end in a
+substrate tap ring, and the PMOS current DAC is an array of 2 um by 1 um
+units with each bit mirrored about the array's centre and a ring of dummy
+units. The bank's 127 unit capacitors form one 16 by 8 common-centroid array
+inside a ring of dummy units, with C_a and C_fix beside it. The rest of the
+macro (the HBT core, the bias, the level shifters and the four coils) is not
+drawn yet.
+
+The size and wiring of each drawn cell are listed below, from
+``signoff run signoff/trap.toml`` in the clean-clone ``.ci/run`` of commit f34dfb5 on 2026-12-23. Both cells have no DRC error in
+the kit's KLayout deck and match their schematics in LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Wiring capacitance
+     - Devices matched
+   * - notch_capbank
+     - 186.0 x 86.2 um
+     - 16033 um2
+     - 713.3 fF
+     - 26 (parallel units merged)
+   * - negr_pair
+     - 134.9 x 206.4 um
+     - 27835 um2
+     - 1483.1 fF
+     - 71 (parallel fingers merged)
+
+Each cell also has a row of its own, simulated with that cell extracted and
+its fixture alone at the five corners, as listed below.
+
+.. include:: results_trap.rst
+
+bank_monotonic is the smallest step of the bank's capacitance at y over all
+128 codes as a share of the mean step. The search bisects, so the steps must
+stay monotonic, and a step above half the mean keeps a margin for the
+coupling of the unit straps. pair_settling is the time for the pair's
+current to come within 1 % of its final value after negr_en at tail code
+31, against the 100 ns from negr_en to ready. The wiring on x and y to
+fixed nodes is 135.7 fF and 162.1 fF, 19 % apart, and y has 129.8 fF more
+to the bank's own switch nodes.
+
+.. figure:: layout_notch_capbank.png
+
+   notch_capbank as drawn by layout/notch_capbank.tcl (make layout-png).
+
+.. figure:: layout_negr_pair.png
+
+   negr_pair as drawn by layout/negr_pair.tcl (make layout-png).
+
+The macro's benches simulate both cells as Magic extracts them
+(capacitance only), with parallel fingers and MIM units merged into one
+device each by scripts/merge_fingers.py, because ngspice's operating point
+failed with the pair's 582 separate devices. Every extracted capacitor is
+kept.
+
+9. Logic views
+==============
+
+The sequencer is checked by a Verilator bench around the model
+(tb/logic/logic_bench.sv) and by a reset test in Icarus
+(tb/logic/reset_test.sv), both run by the logic bench. The bench compares
+every output with the specified sequence one picosecond after each clk edge
+through power-up, power-down, a new enable during each count, rst_n from
+every state, a stopped clock, enable changing while clk is high and random
+enables, and checks at every sample that negr_en is never high while bias_en
+or load_en is low and that ready is high only while the model's rejection is
+within 1 dB of its settled figure. At tt the pair settles in about 9 ns, so
+the ready check alone would still pass a ready count of 2. The count check
+catches that, and the wakeup bench's rejection_at_ready row holds the
+transistors at every corner. The reset test starts every flop unknown,
+asserts rst_n with clk running and counts outputs that are X or Z from then
+on.
+
+The sequencer also runs through the kit's stock OpenROAD flow at 40 MHz
+(flow/, ``make flow``) with the slow and fast Liberty corners and a 5 %
+derate. The timer cuts a loop from the registers through the clock gate's
+enable logic back to their clock pins, so the paths from the registers into
+the clock stop and the clock gate's enable are not timed by the flow. They
+have most of a period for setup, and hold is met because the registers'
+clock arrives after the gate's, by reasoning rather than by timing.
+The flow's figures are listed below, from the clean-clone ``.ci/run`` of commit f34dfb5 on 2026-12-23. Both slacks are hold
+slacks; the setup slack is above 18 ns at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - route_violations
+     - 0
+     - 0
+   * - slack_slow_ns (slow corner, 1.08 V, 125 C)
+     - at least 0
+     - 0.319
+   * - slack_fast_ns (fast corner, 1.32 V, -40 C)
+     - at least 0
+     - 0.132
+
+10. Sign-off and open items
+===========================
+
+The figures of section 4 come from ``signoff run signoff/zanotch.toml``, run
+by ``.ci/run`` from a clean clone, which judges every row at the five corners
+and the mismatch samples against the specification's locked limits. The
+trap's cells are also judged alone by ``signoff run signoff/trap.toml``.
+The clean-clone run of commit f34dfb5 took about 1070 s on 8 cores, of
+which the macro's spec check took 914 s. It ended SIGNOFF PASS for the trap
+and SIGNOFF FAIL for the macro, on its fault check alone: the
+diode-connected pair's patch then changed only the schematic, so the drawn
+pair no longer matched it and the fault's runs were voided. The patch now
+makes the slip in the layout script too, and its build remakes the
+extracted netlist.
+
+Four faults are planted as patches and each must be caught: the pair wired
+diode-connected (image_rejection), the load tank's capacitor doubled (gain,
+and the model's own gain in model_gain), the pair's cross-coupling swapped
+in its layout script (LVS) and the sequencer enabling the pair with the
+bias (logic_bench).
+
+One row is open. powerdown_from_on is the project's own row for the
+power-down current reached from on through the transistor-level sequencer.
+Its transient stops with 'timestep too small' at a clock edge at some
+corners, whatever the integration settings tried, so it has no figure at
+every corner. The specification's powerdown_current row, from a power-down
+operating point at the trim codes of highest current, is met. The design
+notes, section 1.13, keep the attempts.
