@@ -487,13 +487,35 @@ and SIGNOFF FAIL for the macro, on its fault check alone: the
 diode-connected pair's patch then changed only the schematic, so the drawn
 pair no longer matched it and the fault's runs were voided. The patch now
 makes the slip in the layout script too, and its build remakes the
-extracted netlist.
+extracted netlist. The next clean-clone run, of commit eb984d0, took 1079 s
+on 8 cores, gave the same figures, and ended SIGNOFF PASS for the trap and
+SIGNOFF OPEN for the macro with powerdown_from_on the only open row, every
+fault caught.
 
-Four faults are planted as patches and each must be caught: the pair wired
-diode-connected (image_rejection), the load tank's capacitor doubled (gain,
-and the model's own gain in model_gain), the pair's cross-coupling swapped
-in its layout script (LVS) and the sequencer enabling the pair with the
-bias (logic_bench).
+Four faults are planted as patches and each must be caught. The table
+below gives what caught each in the run of commit eb984d0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+     - Figure under the fault
+   * - the pair wired diode-connected, in schematic and layout
+     - image_rejection
+     - 17.4 dB at ff_cold
+   * - the load tank's capacitor doubled
+     - gain
+     - 9.7 dB at ss_hot
+   * - the load tank's capacitor doubled
+     - model_gain
+     - 9.7 dB at ss_hot
+   * - the pair's cross-coupling swapped in its layout script
+     - LVS of negr_pair
+     - devices wired differently
+   * - the sequencer enabling the pair with the bias
+     - logic_bench
+     - 782 failed checks
 
 One row is open. powerdown_from_on is the project's own row for the
 power-down current reached from on through the transistor-level sequencer.

@@ -288,6 +288,19 @@ flops alone each ran 4.5 us. Every stop cuts the step to about 1e-21 s, which
 points at a device model's evaluation, most likely that of the sg13_lv MOS in
 the sequencer's cells, rather than at the step size.
 
+With the trap extracted (section 1.16), the clean-clone run of commit
+f34dfb5 stopped at every corner, at tt at 623 ns on node rst_n. Run once
+more at tt with 1 fF from every node to ground (cshunt) on top of the
+bench's options, it stopped at 410 ns on rst_n, at a clock edge. A version
+of the bench that took the sequence from the sequencer's RTL in Icarus (as
+the wakeup bench does) and kept the synthesised sequencer at transistor
+level on the same vdd, clk and rst_n but held idle, so that its idle current
+would still count, stopped at no corner but finished at none within the
+bench's 20 minutes. Run by hand at tt and ff_hot it had not finished after
+25 minutes of CPU each and was stopped. ngspice cuts the transient
+tolerance of the XSPICE bridges to 1, which holds the step small through
+the whole 4.5 us. The bench was left as it was.
+
 So every corner has run under some set, with 0.862 uA worst, but no set runs
 every corner. The row powerdown_from_on holds this bench and stays open. The
 pd bench, from a power-down operating point at codes (0, 31), holds

@@ -175,7 +175,15 @@ for the trap and SIGNOFF FAIL for the macro, because the diode-connected
 pair's patch changed only the schematic, so the drawn pair no longer matched
 it and the fault's runs were voided instead of failing image_rejection. The
 patch now makes the same slip in the layout script too, and its build
-remakes the extracted netlist (`make netlists merged`). The wakeup bench is
-the longest run, up to about 20 minutes at one corner on the extracted trap.
+remakes the extracted netlist (`make netlists merged`). The next clean-clone
+`.ci/run`, of commit eb984d0, took 1079 s on 8 cores (924 s in the macro's
+spec check) and gave the same figures. It ended SIGNOFF PASS for the trap
+and SIGNOFF OPEN for the macro with powerdown_from_on the only open row, and
+every planted fault was caught: the diode-connected pair at 17.4 dB of
+rejection (ff_cold), the doubled load tank at 9.7 dB of gain on the
+transistors and 9.7 dB on the model (ss_hot), and the sequencer-order fault
+with 782 failed checks. A 2-core machine is expected to need about four
+times as long. The wakeup bench is the longest run, up to about 20 minutes
+at one corner on the extracted trap.
 
 Rows not met yet are listed in `signoff/pending`, which `make test` prints.
