@@ -10,8 +10,10 @@ import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "flow"))
 import run_flow  # noqa: E402
+from figures import figures  # noqa: E402
 
 SCRIPT = os.path.join(HERE, "..", "flow", "run_flow.py")
 CASES = os.path.join(HERE, "cases")
@@ -29,14 +31,6 @@ def slack_report(slow, fast):
         lines.append(f"Corner: {corner}")
         lines.extend(f"worst slack {side} {value}" for side, value in pairs)
     return "\n".join(lines) + "\n"
-
-
-def figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, value = line.split("=")
-        result[name.strip()] = float(value)
-    return result
 
 
 # ---------------------------------------------------------------------------

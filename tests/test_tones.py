@@ -10,8 +10,10 @@ import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import tones  # noqa: E402
+from figures import figures  # noqa: E402
 
 SCRIPT = os.path.join(HERE, "..", "benches", "tones.py")
 CASES = os.path.join(HERE, "cases")
@@ -33,14 +35,6 @@ def write_wrdata(path, times, *vectors):
 
 def run_script(*args):
     return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
-
-
-def figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, value = line.split("=")
-        result[name.strip()] = float(value)
-    return result
 
 
 # ---------------------------------------------------------------------------

@@ -396,6 +396,17 @@ module logic_bench;
         cycles(25);
     endtask
 
+    // rst_n falls ns into cycle count, or 2 ns from now in cycle 0
+    task automatic reset_in_cycle(int count, real ns);
+        if (count == 0) begin
+            reset_now(2.0);
+        end else begin
+            cycles(count - 1);
+            @(posedge clk);
+            reset_now(ns);
+        end
+    endtask
+
     task automatic check_reset();
         real ns;
 
@@ -406,13 +417,7 @@ module logic_bench;
                            $sformatf("rst_n falls %.1f ns into cycle %0d of the power-up", ns, count));
                 restart_idle();
                 drive_enable(1'b1, 18.0);
-                if (count == 0) begin
-                    reset_now(2.0);
-                end else begin
-                    cycles(count - 1);
-                    @(posedge clk);
-                    reset_now(ns);
-                end
+                reset_in_cycle(count, ns);
             end
         end
 
@@ -423,13 +428,7 @@ module logic_bench;
                            $sformatf("rst_n falls %.1f ns into cycle %0d of the power-down", ns, count));
                 restart_idle();
                 power_up_for(25);
-                if (count == 0) begin
-                    reset_now(2.0);
-                end else begin
-                    cycles(count - 1);
-                    @(posedge clk);
-                    reset_now(ns);
-                end
+                reset_in_cycle(count, ns);
             end
         end
     endtask
