@@ -14,7 +14,7 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL      := rtl/sequencer.sv
 LAYOUTS  := notch_capbank negr_pair
 
-.PHONY: all netlists layout merged layout-png sim crossings pd-sweep montecarlo plots flow model-params test unit signoff clean
+.PHONY: all netlists layout merged layout-png sim crossings pd-sweep montecarlo plots flow model-params test unit signoff release clean
 .DELETE_ON_ERROR:
 
 all: netlists layout merged build/sequencer.vvp build/synth/sequencer.spice
@@ -146,6 +146,10 @@ unit: all
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Release bars on every configuration: nothing may be open
+release: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config --release || status=1; done; exit $$status
 
 test: unit
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

@@ -230,3 +230,136 @@ it. Its findings and their coverage are below.
      - The swing bench runs one tone, at the in-band frequency of highest
        collector gain from an ac sweep in the same deck.
      - the README's record of the sign-off's duration and cores
+
+4. Findings on the signed-off candidate
+=======================================
+
+The macro with the drawn trap, the model and the sequencer's views was read
+as a whole by reviewers who had no part in it (netlists, the extracted trap,
+layouts, benches and notes), its clean-clone sign-off was rerun, and benches
+that the project had never run were simulated on it. An independent AC bench
+with its own trim search agreed within 0.3 dB, a swing run at 5.28 GHz read
+1.36 V across Q2 at ff_cold, and a power-down from on with the enables from
+PWL sources read 0.85 uA at ff_hot. The findings and their coverage are
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - powerdown_from_on had no figure. Its transient clocked the
+       synthesised sequencer at transistor level through power-up and
+       power-down, and ngspice stopped with 'timestep too small' at every
+       corner (tt at 623 ns on rst_n). The sequencer and its four buffers
+       alone stopped the same way at 173 ns at tt.
+     - high
+     - The pd_from_on bench takes the sequence from the RTL through
+       d_cosim into the kit buffers at transistor level, and keeps the
+       synthesised sequencer idle beside it on the same vdd, clk and rst_n
+       for its leakage. Enable is high from 60 to 700 ns in a 4 us run. The
+       synthesised netlist's function moves to a gate-level run in Icarus.
+       @@S1
+     - powerdown_from_on row at every corner at 85 C, and the gate-level
+       cases of the logic bench (logic_bench row)
+   * - S2
+     - lna_core, lna_bias, level_shifter and the routes between the cells
+       carried no wire load. 50 fF on the collector moves the load's peak
+       about 90 MHz down, and the cascode route sits in the trap's path.
+     - medium
+     - Estimates from a floorplan of the macro on every net of the three
+       cells and on every top-level route, with series inductance on the
+       routes (design notes, section @@S2sec). @@S2
+     - every row of the sign-off, rerun with the estimates. lna_core is
+       drawn and extracted in the later work on the drawn core.
+   * - S3
+     - Channel 64's image (3.62 GHz) trims at cap code 1 at ss_cold and 2
+       at ss_hot, and channel 36's at 113 and 114 at ff. Mismatch or the
+       wire loads of S2 can push a code off the end of the bank.
+     - medium, beyond the specification
+     - Not in this release, whose rows hold the 5.2 GHz channel. The
+       bank's span grows in the later work on the channels.
+     - the 5.2 GHz channel's cap code at every corner, at least 8 codes
+       from either end of the bank (ac bench). Channels 36 and 64 get
+       project rows in the later work on the channels.
+   * - S4
+     - With the -30 dBm wanted tone and a -20 dBm image, the rejection from
+       a two-tone transient fell to 36.5 dB at ff_cold, and to 33.1 dB with a
+       -15 dBm image, because the pair's negative resistance falls with
+       its swing.
+     - medium
+     - Not in this release. The pair's reach at a -20 dBm image is sized in
+       the later work on large images (see Q4 for the level).
+     - a two-tone project row at every corner in the later work on large
+       images
+
+5. Findings on the revised plan, second round
+=============================================
+
+The new parts of the architecture (the power-down-from-on bench, the wire
+loads, the drawn lna_core, the channels and large images, and the CPU budget)
+were read by a reviewer who had no part in them, with runs on the extracted
+trap. Each finding was fixed in the architecture. Items Q1, Q3 and Q4 are
+built in the later work on the drawn core, the channels and large images.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - At ff_cold, with a 0.2 nH route between Q2's base and the 3 pF
+       decoupling in lna_bias, a 2 mA, 10 ps kick into the cascode node
+       still rang at 175 mV after 4 ns. With 0.3 pF added beside Q2 the two
+       capacitors and the route resonated near 21 GHz and the ring grew to
+       384 mV.
+     - high
+     - All of Q2's base decoupling (at least 3 pF) moves beside Q2 in
+       lna_core, and the feed from lna_bias is made resistive at RF. Until
+       then the floorplan keeps the route short. @@Q1
+     - the stability row at every corner with the route's estimate, and a
+       kick case with the route's inductance in the later work on the drawn
+       core
+   * - Q2
+     - 30 pH between the cascode node and C_a moved the notch from 3.657 to
+       3.618 GHz at code 0 at ss_cold, while 50 fF on the node left it at
+       3.66 GHz. Capacitance-only estimates would miss the shift.
+     - high
+     - The estimates carry about 1 pH/um of series inductance on the trap
+       loop's routes and the emitter route. @@Q2
+     - every row rerun with the estimates, and the cap code's distance
+       from either end of the bank at every corner (ac bench)
+   * - Q3
+     - A cap-code sweep on the extracted trap places the notch from 3.657
+       to 3.173 GHz at ss_cold, not 280 MHz of span, with 4.4 to 8.6 MHz
+       steps near the top. About 15 MHz is missing for channel 64 at ss.
+     - medium
+     - The architecture restates the span and step from the sweep. C_fix
+       and the span are set in the later work on the channels.
+     - the channel rows of the later work on the channels
+   * - Q4
+     - At ff_cold a -15 dBm image asks for 18.7 mA peak through the trap,
+       twice Q1's 8.9 mA, and about 3.8 mA of fundamental current from the
+       pair against 2.0 mA at full scale.
+     - medium
+     - The large-image row holds 35 dB with a -20 dBm image, and the
+       rejection from -40 to -10 dBm becomes a datasheet curve.
+     - the large-image row and make image-sweep of the later work on large
+       images
+   * - Q5
+     - The recorded sign-offs took 947 to 1204 s on 8 cores with the
+       wakeup bench at up to 21 minutes a corner, and pd_from_on run to its
+       end would add 5 to 10 minutes a corner.
+     - medium
+     - The wakeup transient is cut to what its figures need and the
+       pd_from_on schedule is shortened. @@Q5
+     - the README's record of the sign-off's duration and cores
