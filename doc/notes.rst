@@ -441,6 +441,31 @@ patch now makes the same slip in the layout script as well, and the fault's
 build remakes the extracted netlist (make netlists merged). Run by hand in a
 patched copy, the ac bench at tt then read 22.7 dB of rejection.
 
+1.22 Second clock edge after a one-cycle enable
+-----------------------------------------------
+
+The first gate-level run of the logic bench, on the synthesised netlist in
+Icarus, failed 20 cases that the RTL passed. In every case with enable high
+for exactly one clk cycle (10 restart cases, 3 clock-stop cases and 7 random
+runs), bias_en rose one cycle early. The clock stop's enable, awake, was the
+OR of enable and every state flop. As the pulse passed from sync_first to
+sync_second with enable already low, no other term was high, and in the
+netlist sync_first reached awake through two gates (nor4, nand3) and
+sync_second through four. awake dipped while clk was high, the AND gate
+passed a second rising edge and every flop stepped twice. The zero-delay run
+shows the dip as a glitch within one time step, but the paths differ by two
+gate delays in silicon too, so the hazard is real. The RTL bench cannot see
+it, because its flops update together.
+
+The clock stop and the clock gate are now enabled by enable or by a new
+flop, stay_awake, which registers enable or any state away from idle, and
+neither term can glitch at a clock edge. clk now runs one cycle longer after
+the state reaches idle. The last enable still falls by cycle 9 after enable
+falls and stay_awake by cycle 10, within the 12 cycles that clk must run.
+Both runs of the logic bench then had no failure. The flow bench, run once
+with the new flop, gave no route violation and 0.270 ns and 0.116 ns of
+slack at the slow and fast corners, against 0.319 ns and 0.132 ns before.
+
 2. Noise contributions at ss_hot
 ================================
 

@@ -27,6 +27,8 @@ module sequencer (
     localparam int BIAS_OFF_CYCLES = 4;
 
     logic       awake;
+    logic       busy;
+    logic       stay_awake;
     logic       stoppable_clk;
     logic       gated_clk;
     logic       sync_first;
@@ -51,14 +53,21 @@ module sequencer (
     //
     // Timing exception: enable reaches both gates unsynchronised, so enable to
     // clock_stop/B and clock_gate/GATE is a false path. A rise near a clk edge
-    // can give a runt gated pulse. In idle every flop except sync_first
-    // already holds its D value, and sync_first is the synchroniser's first
-    // stage, so a runt does no harm.
+    // can give a runt gated pulse. In idle every flop except sync_first and
+    // stay_awake already holds its D value. sync_first is the synchroniser's
+    // first stage and stay_awake only keeps clk for one more cycle, so a runt
+    // does no harm.
     //
-    // awake falls only after the last flop has settled at its idle value, so
-    // the gated pulse that it shortens has already been captured.
-    assign awake = enable | sync_first | sync_second | was_on | (|count)
+    // awake is taken from a flop, not from the state, because the state's OR
+    // has a static hazard. When a one-cycle enable pulse passes from
+    // sync_first to sync_second, sync_first's path to awake is two gates
+    // shorter, so awake dips while clk is high and the AND passes a second
+    // rising edge. stay_awake holds awake for one cycle after the state is
+    // idle, and falls after the last flop has settled, so the gated pulse
+    // that it shortens has already been captured.
+    assign busy  = sync_first | sync_second | was_on | (|count)
                  | bias_en | load_en | negr_en | ready;
+    assign awake = enable | stay_awake;
 
     sg13g2_and2_1 clock_stop (
         .X (stoppable_clk),
@@ -119,6 +128,7 @@ module sequencer (
             sync_first  <= 1'b0;
             sync_second <= 1'b0;
             was_on      <= 1'b0;
+            stay_awake  <= 1'b0;
             count       <= '0;
             bias_en     <= 1'b0;
             load_en     <= 1'b0;
@@ -128,6 +138,7 @@ module sequencer (
             sync_first  <= enable;
             sync_second <= sync_first;
             was_on      <= on;
+            stay_awake  <= enable | busy;
 
             if (step || turning || at_rest)
                 count <= '0;

@@ -14,7 +14,7 @@ KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 PORTS = ["clk", "rst_n", "enable", "bias_en", "load_en", "negr_en", "ready", "VDD", "VSS"]
-FLOPS = 10
+FLOPS = 11
 
 
 class PinError(Exception):
