@@ -17,7 +17,7 @@ LAYOUTS  := notch_capbank negr_pair
 .PHONY: all netlists layout merged layout-png sim crossings pd-sweep montecarlo plots flow model-params test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists layout merged build/sequencer.vvp build/synth/sequencer.spice
+all: netlists layout merged build/sequencer.vvp build/synth/sequencer.spice build/synth/sequencer.v
 
 # ---------------------------------------------------------------------------
 # Leaf cells
@@ -71,7 +71,9 @@ build/synth/cell_blackboxes.v: synth/cell_blackboxes.py
 	python3 synth/cell_blackboxes.py build/synth/stdcell/spice/sg13g2_stdcell.spice \
 	    build/synth/stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib > $@
 
-build/synth/sequencer.spice: $(RTL) synth/sequencer.ys build/synth/cell_blackboxes.v
+# One Yosys run writes the SPICE netlist for the pd benches and the
+# gate-level Verilog for the logic bench.
+build/synth/sequencer.spice build/synth/sequencer.v &: $(RTL) synth/sequencer.ys build/synth/cell_blackboxes.v
 	yosys -q -l build/synth/sequencer.log -s synth/sequencer.ys
 
 # ---------------------------------------------------------------------------
