@@ -232,10 +232,12 @@ current phase, and rst_n clears every output at once.
      - 100 ns
 
 The clock passes an sg13g2_and2_1 and then an sg13g2_lgcp_1 gate, both
-enabled while enable is high or any state is away from idle, so an idle
-sequencer draws no clock power. clk must therefore keep running for at
-least 12 cycles after enable falls. If it stops earlier, the enables freeze
-and the amplifier stays on.
+enabled while enable is high or while a flop (stay_awake) holds that the
+state was away from idle at the last edge, so an idle sequencer draws no
+clock power. clk must therefore keep running for at least 12 cycles after
+enable falls. If it stops earlier, the enables freeze and the amplifier
+stays on. The logic bench checks the sequence on the RTL and also on the
+synthesised netlist at gate level in Icarus (section 9).
 
 6. Trim procedure
 =================
@@ -447,6 +449,40 @@ catches that, and the wakeup bench's rejection_at_ready row holds the
 transistors at every corner. The reset test starts every flop unknown,
 asserts rst_n with clk running and counts outputs that are X or Z from then
 on.
+
+The logic bench also runs the same bench in Icarus on the gate-level netlist
+that Yosys writes beside the SPICE netlist (``make
+build/synth/sequencer.v``), with the kit's Verilog cell models. The models
+have zero delay, so enable and rst_n change at least 1 ns from either clk
+edge and the outputs are sampled 1 ps after each edge, on a 1 ps time step.
+The bench's failures figure is the sum of both runs. A missing, stale or
+unbuilt netlist fails the bench, as does a check that ran other cases than
+on the RTL. The cases of each check are listed below, the same in both
+runs. The last two checks are watched through every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Cases
+   * - power_up_order
+     - 4
+   * - power_down_order
+     - 9
+   * - restart_during_count
+     - 200
+   * - reset_from_every_state
+     - 70
+   * - clock_stop_after_12_cycles
+     - 94
+   * - enable_with_clock_high
+     - 4
+   * - random_enable
+     - 10
+   * - pair_needs_bias_and_load
+     - 391
+   * - ready_when_settled
+     - 391
 
 The sequencer also runs through the kit's stock OpenROAD flow at 40 MHz
 (flow/, ``make flow``) with the slow and fast Liberty corners and a 5 %

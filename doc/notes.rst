@@ -466,6 +466,15 @@ Both runs of the logic bench then had no failure. The flow bench, run once
 with the new flop, gave no route violation and 0.270 ns and 0.116 ns of
 slack at the slow and fast corners, against 0.319 ns and 0.132 ns before.
 
+1.23 The logic bench in Icarus
+------------------------------
+
+Icarus 13 rejected the logic bench's associative arrays and its unpacked
+array parameter of check names, so the tallies are arrays indexed by check
+and the names a variable. With the names in an array, Verilator 5.046
+carried the "-" flag of the padded name on to the counts in the same
+$display, so the name is padded in a call of its own.
+
 2. Noise contributions at ss_hot
 ================================
 

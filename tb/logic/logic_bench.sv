@@ -28,7 +28,9 @@ module logic_bench;
     localparam int  RANDOM_SEED     = 20251;
 
     localparam int CHECK_COUNT = 9;
-    localparam string CHECKS [CHECK_COUNT] = '{
+
+    // A variable, because Icarus takes no unpacked array parameter
+    string checks [CHECK_COUNT] = '{
         "power_up_order",
         "power_down_order",
         "restart_during_count",
@@ -43,6 +45,9 @@ module logic_bench;
     // -----------------------------------------------------------------------
     // Model
     // -----------------------------------------------------------------------
+
+    // The model's sequencer is the RTL or the synthesised netlist, whichever
+    // run.sh compiles with the bench.
 
     logic clk    = 1'b0;
     logic rst_n  = 1'b0;
@@ -209,29 +214,48 @@ module logic_bench;
     int         mark               = 0;
     int         slowest_power_down = 0;
     logic [3:0] held_early;
-    int         cases[string];
-    int         failed_cases[string];
-    bit         case_failed[string];
+    int         cases [CHECK_COUNT];
+    int         failed_cases [CHECK_COUNT];
+    bit         case_failed [CHECK_COUNT];
+
+    // Icarus has no associative arrays, so the tallies are indexed by check
+    function automatic int check_index(string check);
+        for (int index = 0; index < CHECK_COUNT; index++)
+            if (checks[index] == check)
+                return index;
+        return -1;
+    endfunction
 
     // Each check counts at most one failure in a case
     task automatic fail(string check, string message);
-        if (case_failed.exists(check))
+        int index;
+
+        index = check_index(check);
+        if (index < 0)
+            $fatal(1, "logic_bench: no check named %s", check);
+        if (case_failed[index])
             return;
-        case_failed[check] = 1'b1;
+        case_failed[index] = 1'b1;
         failures++;
-        failed_cases[check] = failed_cases.exists(check) ? failed_cases[check] + 1 : 1;
+        failed_cases[index]++;
         $display("FAIL %s, %s: %s", check, case_name, message);
     endtask
 
     task automatic count_case(string check);
-        cases[check] = cases.exists(check) ? cases[check] + 1 : 1;
+        int index;
+
+        index = check_index(check);
+        if (index < 0)
+            $fatal(1, "logic_bench: no check named %s", check);
+        cases[index]++;
     endtask
 
     // The two invariants are watched through every case
     task automatic begin_case(string check, string name);
         check_name = check;
         case_name  = name;
-        case_failed.delete();
+        for (int index = 0; index < CHECK_COUNT; index++)
+            case_failed[index] = 1'b0;
         count_case(check);
         count_case("pair_needs_bias_and_load");
         count_case("ready_when_settled");
@@ -591,10 +615,11 @@ module logic_bench;
         total = 0;
         $display("%-28s %6s %7s", "check", "cases", "failed");
         for (int index = 0; index < CHECK_COUNT; index++) begin
-            $display("%-28s %6d %7d", CHECKS[index],
-                     cases.exists(CHECKS[index]) ? cases[CHECKS[index]] : 0,
-                     failed_cases.exists(CHECKS[index]) ? failed_cases[CHECKS[index]] : 0);
-            total += failed_cases.exists(CHECKS[index]) ? failed_cases[CHECKS[index]] : 0;
+            // The name is padded in a call of its own, because in the same
+            // call Verilator 5.046 left-justifies the counts too
+            $display("%s %6d %7d", $sformatf("%-28s", checks[index]), cases[index],
+                     failed_cases[index]);
+            total += failed_cases[index];
         end
         if (total != failures)
             $fatal(1, "logic_bench: a failure was counted under no listed check");

@@ -150,8 +150,11 @@ The model bench (`benches/model.py`) runs its own trim search and the block
 AC runs and transients at each corner, writes the model's parameters, runs
 the model in Icarus and compares its gain with the whole circuit's. The
 logic bench (`tb/logic/run.sh`) runs the sequencer's Verilator bench around
-the model and its Icarus reset test. The flow bench (`flow/run_flow.py`)
-routes the sequencer through the stock OpenROAD flow and reads the router's
+the model and its Icarus reset test, and also runs the same bench on the
+synthesised netlist at gate level in Icarus with the kit's cell models
+(`make build/synth/sequencer.v`), counting the failures of both runs. The
+flow bench (`flow/run_flow.py`) routes the sequencer through the stock
+OpenROAD flow and reads the router's
 violations and the slack at the slow and fast corners from the flow's own
 reports. `signoff/trap.toml` holds the two drawn cells to zero DRC errors,
 an LVS match and a row on each cell alone.
