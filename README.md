@@ -154,9 +154,8 @@ the model and its Icarus reset test, and also runs the same bench on the
 synthesised netlist at gate level in Icarus with the kit's cell models
 (`make build/synth/sequencer.v`), counting the failures of both runs. The
 flow bench (`flow/run_flow.py`) routes the sequencer through the stock
-OpenROAD flow and reads the router's
-violations and the slack at the slow and fast corners from the flow's own
-reports. `signoff/trap.toml` holds the two drawn cells to zero DRC errors,
+OpenROAD flow and reads the router's violations and the slack at the slow
+and fast corners from the flow's own reports. `signoff/trap.toml` holds the two drawn cells to zero DRC errors,
 an LVS match and a row on each cell alone.
 
 Four faults are planted as patches in `tests/faults/`, as five [[fault]]
