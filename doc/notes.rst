@@ -142,8 +142,8 @@ negr_en falls.
      - 0.11 uA
 
 After the repair the power-down from on bench read 0.057 uA at ss_cold and
-ss_hot with the merged design. It did not run at tt and the ff corners (see
-section 1.13).
+ss_hot with the merged design. It did not run at tt and the ff corners until
+it took the sequence from the RTL (section 1.13).
 
 1.10 Bank leakage in power-down
 -------------------------------
@@ -246,65 +246,138 @@ stretch row. While bias_en is high and load_en still low, Q2's base-collector
 junction conducts into the vcc_sw pull-down through RQ2, and the vcc current
 at ff_cold rises from 0.93 to 2.74 mA for those four cycles.
 
-1.13 Power-down from on does not converge everywhere
-----------------------------------------------------
+1.13 Power-down from on through the synthesised sequencer
+---------------------------------------------------------
 
-The power-down from on bench (pd_from_on) runs 4.5 us of the whole circuit
-with the synthesised sequencer at transistor level, through the power-up and
-the power-down. It stops with 'timestep too small' about 0.3 to 0.6 ns into
-a clock edge while the sequencer is awake, on clk, rst_n, Q1 or Q2, at
-corners and codes that change with every option set. Three sets were
-recorded. Gear with 1 TOhm from every node, gmin of 1e-15, 100 Newton steps
-and a 1 pC charge tolerance ran all five corners at codes (0, 31) before the
-bank and base-feed repairs were merged, and failed at ss_cold and ff_hot
-after. The same without gmin and the charge tolerance, at reltol=1e-3, ran
-ss_cold and ss_hot (0.057 uA) and failed at tt, ff_cold and ff_hot, and at
-every crossing of section 4 and every code of a four-point sweep at ff_hot.
-selft=0 on every HBT failed at ff_cold as well.
+The power-down from on bench (pd_from_on) first clocked the synthesised
+sequencer at transistor level through the power-up and the power-down, 4.5 us
+of the whole circuit with enable high from 60 ns to 1 us. It stopped with
+'timestep too small' 0.3 to 0.6 ns into a clock edge while the sequencer was
+awake, on clk, rst_n, Q1 or Q2, at corners and codes that changed with every
+option set. With the trap extracted, the clean-clone run of commit f34dfb5
+stopped at every corner, at tt at 623 ns on rst_n, and the row
+powerdown_from_on had no figure.
 
-Three more sets were then recorded, each from the same deck at tt, ss_cold
-and ff_hot (ss_hot and ff_cold give the same run at 85 C). A 0.2 ns largest
-step, at reltol=1e-3 or at the sign-off's 1e-4, ran tt (0.207 uA) and
-ss_cold (0.060 uA) and stopped at ff_hot (at 435 ns and 60 ns). Gear at
-reltol=1e-4 with the 1 ns step ran ff_hot (0.862 uA) and stopped at tt
-(473 ns) and ss_cold (360 ns). Backward Euler (Gear of order 1) at
-reltol=1e-3 ran tt (0.198 uA) and stopped at ss_cold (1.17 us) and ff_hot
-(423 ns, on Q1); at reltol=1e-4 it had reached 141 ns after 5 minutes and
-was stopped. Single changes tried at tt only: a 0.1 ns step (0.208 uA), the
+Cut-down decks place the fault in the sequencer's cells. The amplifier with
+the enables from ideal sources, timed as the sequencer times them, ran the
+whole 4.5 us at ff_hot (0.469 uA). The sequencer and its four output buffers
+alone, clocked through the same sequence with the bench's options
+(benches/sequencer_clocked.sp, run by ``signoff sim benches/isolation.toml
+sequencer_clocked --corner tt --samples 0``), stop at tt at 235.6 ns on clk,
+0.6 ns into a rising clock edge, with the step cut to 1.25e-21 s (47 s of
+CPU). Earlier versions of the same cut-down deck stopped at 173 ns at tt and
+at 273 ns at ff_hot, the latter as the clock fell through the clock stop's
+AND. At ff_hot it stopped likewise with the clock, reset and enable driven
+through kit buffers, through 1 kOhm or directly, with 3 ns clock edges, with
+10 fF at the pin and with 2 fF on the gated clock nets. An AND
+with the clock gate alone and a chain of three reset flops alone each ran
+4.5 us, and idle, with the clock gated off, the same cells run in the pd
+bench at every corner. A step cut to about 1e-21 s points at a device
+model's evaluation in the clocked cells, most likely that of the sg13_lv
+MOS, rather than at the step size.
+
+The option sets tried on the whole bench are listed below. Figures are from
+the schematic trap, before extraction, except where marked. Each set ran
+some corners and stopped at others, and no set ran every corner after the
+bank and base-feed repairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Ran
+     - Stopped
+   * - Gear, rshunt 1e12, gmin 1e-15, itl4 100, chgtol 1e-12, before the
+       repairs of sections 1.9 and 1.10
+     - every corner
+     - none
+   * - The same after those repairs
+     - not recorded
+     - ss_cold, ff_hot
+   * - Gear, rshunt 1e12, itl4 100, reltol 1e-3
+     - ss_cold, ss_hot (0.057 uA)
+     - tt, ff_cold, ff_hot, every crossing of section 4, four codes at
+       ff_hot
+   * - The same with selft=0 on every HBT
+     - 
+     - ff_cold
+   * - 0.2 ns largest step, reltol 1e-3 or 1e-4
+     - tt (0.207 uA), ss_cold (0.060 uA)
+     - ff_hot (435 ns, 60 ns)
+   * - Gear at reltol 1e-4, 1 ns step
+     - ff_hot (0.862 uA)
+     - tt (473 ns), ss_cold (360 ns)
+   * - Backward Euler, reltol 1e-3
+     - tt (0.198 uA)
+     - ss_cold (1.17 us), ff_hot (423 ns, on Q1)
+   * - The bench's own options, trap extracted
+     - 
+     - every corner (tt at 623 ns)
+   * - The same with 1 fF from every node (cshunt), trap extracted
+     - 
+     - tt (410 ns, on rst_n)
+
+Single changes were also tried at tt only. A 0.1 ns step (0.208 uA), the
 trapezoidal rule with a 0.2 ns step (0.207 uA), a 10 uV voltage tolerance
-(0.207 uA) and no rshunt (0.207 uA) ran; a 0.5 ns step, 20 or 500 Newton
+(0.207 uA) and no rshunt (0.207 uA) ran. A 0.5 ns step, 20 or 500 Newton
 steps, a 100 pA current tolerance, gmin of 1e-10, a truncation tolerance of
-20, the voltage-based truncation test and KLU stopped.
+20, the voltage-based truncation test and KLU stopped. Backward Euler at
+reltol=1e-4 had reached 141 ns after 5 minutes and was stopped.
 
-Two cut-down decks at ff_hot place the fault in the sequencer's cells. The
-amplifier with the enables from ideal sources, timed as the sequencer times
-them, ran the whole 4.5 us (0.469 uA). The sequencer and its four output
-buffers alone stopped at 273 ns, as the clock fell through the clock gate's
-AND, and stopped likewise with the clock, reset and enable driven through
-kit buffers, through 1 kOhm or directly, with 3 ns clock edges, with 10 fF
-at the pin and with 2 fF on the gated clock nets. The same sequencer ran at
-reltol=1e-4, and an AND with the clock gate alone and a chain of three reset
-flops alone each ran 4.5 us. Every stop cuts the step to about 1e-21 s, which
-points at a device model's evaluation, most likely that of the sg13_lv MOS in
-the sequencer's cells, rather than at the step size.
+The bench now takes the sequence from the sequencer's RTL in Icarus through
+d_cosim, with the bridges' thresholds equal and 100 ps edges, into
+sg13g2_buf_2 cells at transistor level, as the wakeup bench does. The
+synthesised sequencer stays at transistor level beside it on the same vdd,
+clk and rst_n, with its enable held low, so its leakage and its clock stop's
+input current count in the rails while its clock stays gated off. enable is
+high from 50 to 700 ns, 10 ns ahead of a clock edge each way, bias_en falls
+at about 912 ns, and the run ends at 4 us with a 1 ns largest step, so the
+window of 2.91 to 3.91 us closes 90 ns before the end. The deck stops with
+an error if ready never rose, if bias_en is still high at the end or if the
+window ends after the run. An earlier d_cosim version of 4.5 us, whose deck
+was not kept, had not finished after 25 minutes of CPU at tt and ff_hot.
 
-With the trap extracted (section 1.16), the clean-clone run of commit
-f34dfb5 stopped at every corner, at tt at 623 ns on node rst_n. Run once
-more at tt with 1 fF from every node to ground (cshunt) on top of the
-bench's options, it stopped at 410 ns on rst_n, at a clock edge. A version
-of the bench that took the sequence from the sequencer's RTL in Icarus (as
-the wakeup bench does) and kept the synthesised sequencer at transistor
-level on the same vdd, clk and rst_n but held idle, so that its idle current
-would still count, stopped at no corner but finished at none within the
-bench's 20 minutes. Run by hand at tt and ff_hot it had not finished after
-25 minutes of CPU each and was stopped. ngspice cuts the transient
-tolerance of the XSPICE bridges to 1, which holds the step small through
-the whole 4.5 us. The bench was left as it was.
+The table below gives the figures of the d_cosim bench at each corner at
+85 C and codes (0, 31), on the extracted trap, with the CPU time of each run.
+Every corner meets the 2 uA limit with more than half of it to spare. The
+pd bench, from a power-down operating point at the same codes, read
+0.851 uA at ff_cold in the clean-clone run of commit f34dfb5, 0.011 uA
+below, so the power-down from on leaves no part of the pair or the bank
+running.
 
-So every corner has run under some set, with 0.862 uA worst, but no set runs
-every corner. The row powerdown_from_on holds this bench and stays open. The
-pd bench, from a power-down operating point at codes (0, 31), holds
-powerdown_current meanwhile.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - current_ua
+     - ready_ns
+     - sequence_ns
+     - CPU
+   * - tt
+     - 0.2115
+     - 511.8
+     - 211.3
+     - 4.8 min
+   * - ss_cold
+     - 0.0666
+     - 511.9
+     - 211.3
+     - 5.0 min
+   * - ss_hot
+     - 0.0666
+     - 511.9
+     - 211.3
+     - 4.9 min
+   * - ff_cold
+     - 0.8621
+     - 512.1
+     - 211.3
+     - 5.0 min
+   * - ff_hot
+     - 0.8621
+     - 512.1
+     - 211.3
+     - 4.9 min
 
 1.14 ready before the notch has settled
 ---------------------------------------

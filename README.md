@@ -143,8 +143,10 @@ and its outputs pass kit buffer cells at transistor level. The pd bench runs
 the sequencer synthesised by Yosys to kit cells, at transistor level with
 clk running, from a power-down operating point at the trim codes of highest
 current (cap code 0, tail code 31, design notes section 1.10). The
-pd_from_on bench powers the macro up and down through the same sequencer
-and averages the current 2 to 3 us after bias_en falls.
+pd_from_on bench powers the macro up and down through the sequencer in
+d_cosim, as the wakeup bench does, keeps the synthesised sequencer idle
+beside it on the same pins, and averages the current 2 to 3 us after
+bias_en falls (design notes, section 1.13).
 
 The model bench (`benches/model.py`) runs its own trim search and the block
 AC runs and transients at each corner, writes the model's parameters, runs
