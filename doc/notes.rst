@@ -299,7 +299,7 @@ bank and base-feed repairs.
      - tt, ff_cold, ff_hot, every crossing of section 4, four codes at
        ff_hot
    * - The same with selft=0 on every HBT
-     - 
+     - not recorded
      - ff_cold
    * - 0.2 ns largest step, reltol 1e-3 or 1e-4
      - tt (0.207 uA), ss_cold (0.060 uA)
@@ -311,10 +311,10 @@ bank and base-feed repairs.
      - tt (0.198 uA)
      - ss_cold (1.17 us), ff_hot (423 ns, on Q1)
    * - The bench's own options, trap extracted
-     - 
+     - none
      - every corner (tt at 623 ns)
    * - The same with 1 fF from every node (cshunt), trap extracted
-     - 
+     - not recorded
      - tt (410 ns, on rst_n)
 
 Single changes were also tried at tt only. A 0.1 ns step (0.208 uA), the
@@ -377,7 +377,7 @@ running.
      - 0.8621
      - 512.1
      - 211.3
-     - 4.9 min
+     - 5.0 min
 
 1.14 ready before the notch has settled
 ---------------------------------------
