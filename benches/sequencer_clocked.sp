@@ -3,7 +3,7 @@ Zanotch sequencer_clocked deck: synthesised sequencer clocked through a sequence
 * sequencer_clocked.sp -- sequencer cells alone through power-up and down
 * ---------------------------------------------------------------------------
 
-* The old pd_from_on bench's options
+* options of the pd_from_on bench that clocked these cells
 .option method=gear rshunt=1e12 itl4=100 reltol=1e-3
 
 * supply
