@@ -160,13 +160,15 @@ def rejection(times, output, wanted, image, start, stop):
 
 def wakeup_figures(times, output, power, ready, enable_time, wanted, image, window,
                    final_span, ready_span):
+    # Window ends are counted back from the last sample, because stepping
+    # forward by the window can overshoot it by a rounding error.
     stop = times[-1]
-    count = int(round((stop - times[0]) / window))
-    first = stop - count * window
+    count = int(math.floor((stop - times[0]) / window + 1e-6))
     envelope = []
     for k in range(count):
-        start = first + k * window
-        envelope.append((start + window, tone_amplitude(times, output, wanted, start, start + window)))
+        end = stop - (count - 1 - k) * window
+        start = max(times[0], end - window)
+        envelope.append((end, tone_amplitude(times, output, wanted, start, end)))
 
     final_start = stop - final_span
     final = tone_amplitude(times, output, wanted, final_start, stop)

@@ -7,7 +7,7 @@ Zanotch wakeup bench: whole circuit with the sequencer, two tones
 .param cap_code=64 tail_code=16 search=1
 .csparam ready_full={vdd_core}
 
-* The whole circuit with the sequencer runs 1.6 us at RF steps. reltol=1e-3
+* The whole circuit with the sequencer runs 0.8 us at RF steps. reltol=1e-3
 * takes about a third of the time of 1e-4, and the time-domain rejection it
 * gives is compared with a 1e-4 run in the design notes.
 .option reltol=1e-3
@@ -45,9 +45,11 @@ Rnegr    negr_drive negr_en 1k
 .else
 
 * clock, reset and enable through 50 Ohm
+* enable rises 10 ns ahead of a clock edge, so ready rises near 512 ns. The
+* final window (tones.py, last 200 ns) opens at 600 ns, after ready's 20 ns.
 Vclk     clk_drive 0 pulse(0 {vdd_core} 10n 1n 1n 11.5n 25n)
 Vrst     rst_drive 0 pwl(0 0 40n 0 41n {vdd_core})
-Venable  enable_drive 0 pwl(0 0 100n 0 101n {vdd_core})
+Venable  enable_drive 0 pwl(0 0 50n 0 51n {vdd_core})
 Rclk     clk_drive clk 50
 Rrst     rst_drive rst_n 50
 Renable  enable_drive enable 50
@@ -78,7 +80,7 @@ set num_threads=1
 alterparam search = 0
 reset
 save v(rf_out) v(vcc) v(vdd) i(Vcc) i(Vdd) v(ready) v(bias_en) v(load_en) v(negr_en)
-tran 10p 1.6u
+tran 10p 0.8u
 let power = -(v(vcc)*i(Vcc) + v(vdd)*i(Vdd))
 let ready_level = v(ready) / ready_full
 wrdata wakeup.txt v(rf_out) power ready_level

@@ -587,6 +587,73 @@ differ by the input match's own selectivity.
 The swing bench also runs at reltol=1e-3. Its vce_max_v at tt was 1.3223 V
 at 1e-4 and 1.3218 V at 1e-3, and its run time fell from 304 s to 182 s.
 
+The wakeup bench was then shortened from 1.6 to 0.8 us, because it set the
+sign-off's duration. enable now rises at 50 ns in place of 100 ns, still
+10 ns ahead of a clock edge, so the sequence keeps its phase to the clock
+and ready still rises 0.462 us after enable (near 512 ns). The final window
+is still the last 200 ns, now 600 to 800 ns. It opens 68 ns after ready's
+20 ns window closes and about 190 ns after negr_en rises, and it holds 1040
+periods of the wanted tone and 700 of the image, so the projection keeps
+them apart. In the 1.6 us records, read in 50 ns windows, the power is
+within 0.001 mW of its final figure from 500 ns after enable at both
+corners, and the wanted tone's amplitude within 0.01 %. The rejection at
+ff_cold is within 0.02 dB of its final figure from 500 ns after enable. At
+tt it still rises by about 0.15 dB up to 950 ns after enable, as the image
+residue settles, so the shorter run reads the rejection 0.11 dB low, on the
+safe side.
+
+The figures of both lengths at tt and at ff_cold, the corner of lowest
+rejection, are listed below. Both runs were made on the same design by
+``signoff sim`` with its own trim search, and every figure but the
+rejection agrees to the printed digit, as the sequence moves by exactly two
+clock periods. CPU times were taken while other simulations shared the
+machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - wakeup_us
+     - ready_us
+     - power_mw
+     - rejection_db
+     - rejection_at_ready_db
+     - CPU
+   * - tt, 1.6 us
+     - 0.21
+     - 0.4617
+     - 14.977
+     - 46.550
+     - 46.326
+     - 25.0 min
+   * - tt, 0.8 us
+     - 0.21
+     - 0.4617
+     - 14.977
+     - 46.438
+     - 46.326
+     - 13.3 min
+   * - ff_cold, 1.6 us
+     - 0.21
+     - 0.4617
+     - 20.119
+     - 40.652
+     - 40.526
+     - 25.7 min
+   * - ff_cold, 0.8 us
+     - 0.21
+     - 0.4617
+     - 20.119
+     - 40.658
+     - 40.526
+     - 14.5 min
+
+On a 0.8 us record tones.py stopped with 'window lies outside the data'
+(found by its test of the bench's schedule, before the first run). It
+stepped its 10 ns windows forward from the record's start, and the last
+window's end came out one rounding error past the last sample. The windows
+are now counted back from the last sample.
+
 4. Crossing corners
 ===================
 
@@ -726,3 +793,40 @@ gives the worst sample of each figure.
      - 47.1 (sample 90)
      - -12.8
      - 111 to 113, 13 to 16
+
+6. Run times
+============
+
+The CPU time of one run of the two longest benches is listed below for each
+corner, from ``signoff sim`` runs on one thread each, with the pd_from_on
+bench at 85 C. The runs shared the machine with other simulations, so a
+quiet machine may need less. Both benches were run on the extracted trap,
+the pd_from_on bench as in section 1.13 and the wakeup bench at 0.8 us
+(section 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pd_from_on
+     - wakeup
+   * - tt
+     - 4.8 min
+     - 13.3 min
+   * - ss_cold
+     - 5.0 min
+     - 14.7 min
+   * - ss_hot
+     - 4.9 min
+     - 14.9 min
+   * - ff_cold
+     - 5.0 min
+     - 14.5 min
+   * - ff_hot
+     - 5.0 min
+     - 12.4 min
+
+The wakeup runs at 0.8 us at the other three corners read wakeup_us 0.39,
+0.39 and 0.21 us, rejection_db 43.40, 45.70 and 43.05 dB and
+rejection_at_ready_db 43.35, 45.56 and 42.97 dB at ss_cold, ss_hot and
+ff_hot, with ready_us 0.462 us at each.

@@ -97,9 +97,9 @@ class WakeupScript(unittest.TestCase):
         self.folder.cleanup()
 
     def make(self, wanted, image, turn_on, ready_rise=520e-9, ready_fall=2e-6,
-             image_early=None, image_until=0.0):
+             image_early=None, image_until=0.0, stop=1.0e-6):
         """image_early replaces the image amplitude before image_until."""
-        times = uneven_grid(1.0e-6, 9e-12, 3)
+        times = uneven_grid(stop, 9e-12, 3)
         output, power, ready = [], [], []
         for t in times:
             gain = min(1.0, max(0.0, (t - turn_on) / 50e-9))
@@ -153,6 +153,34 @@ class WakeupScript(unittest.TestCase):
         self.assertAlmostEqual(values["ready_us"], 0.20, delta=1e-5)
         self.assertAlmostEqual(values["rejection_at_ready_db"], 40.0, delta=0.2)
         self.assertAlmostEqual(values["rejection_db"], 20.0, delta=0.05)
+
+    def test_bench_schedule(self):
+        # the wakeup bench's 0.8 us run, enable at 50 ns, ready near 512 ns
+        self.make(0.2, 0.002, 250e-9, ready_rise=512e-9, stop=0.8e-6)
+        result = run_script("wakeup", self.path, "--enable-ns", "50", "--final-ns", "200")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        values = figures(result.stdout)
+        self.assertAlmostEqual(values["wakeup_us"], 0.25, delta=1e-6)
+        self.assertAlmostEqual(values["ready_us"], 0.462, delta=1e-5)
+        self.assertAlmostEqual(values["rejection_db"], 40.0, delta=0.05)
+        self.assertAlmostEqual(values["power_mw"], 12.0, delta=0.01)
+
+    def test_final_window_length(self):
+        # the image falls tenfold at 700 ns, so the last 100 ns read 40 dB and
+        # the last 200 ns an image of 0.011 on average, 25.19 dB
+        self.make(0.2, 0.002, 250e-9, ready_rise=512e-9, image_early=0.02,
+                  image_until=700e-9, stop=0.8e-6)
+        for final_ns, expected in (("100", 40.0), ("200", 25.19)):
+            result = run_script("wakeup", self.path, "--enable-ns", "50", "--final-ns", final_ns)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertAlmostEqual(figures(result.stdout)["rejection_db"], expected, delta=0.05)
+
+    def test_ready_window_into_final_window_fails(self):
+        # ready at 590 ns leaves its 20 ns window open after 600 ns
+        self.make(0.2, 0.002, 250e-9, ready_rise=590e-9, stop=0.8e-6)
+        result = run_script("wakeup", self.path, "--enable-ns", "50", "--final-ns", "200")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
 
     def test_ready_never_rising_fails(self):
         self.make(0.2, 0.002, 400e-9, ready_rise=2e-6)

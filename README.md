@@ -185,7 +185,8 @@ every planted fault was caught: the diode-connected pair at 17.4 dB of
 rejection (ff_cold), the doubled load tank at 9.7 dB of gain on the
 transistors and 9.7 dB on the model (ss_hot), and the sequencer-order fault
 with 782 failed checks. A 2-core machine is expected to need about four
-times as long. The wakeup bench is the longest run, up to about 20 minutes
-at one corner on the extracted trap.
+times as long. The wakeup bench is the longest run, 12 to 15 minutes of CPU
+at one corner on the extracted trap, and the pd_from_on bench takes about 5
+(design notes, section 6).
 
 Rows not met yet are listed in `signoff/pending`, which `make test` prints.
