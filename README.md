@@ -143,8 +143,10 @@ and its outputs pass kit buffer cells at transistor level. The pd bench runs
 the sequencer synthesised by Yosys to kit cells, at transistor level with
 clk running, from a power-down operating point at the trim codes of highest
 current (cap code 0, tail code 31, design notes section 1.10). The
-pd_from_on bench powers the macro up and down through the same sequencer
-and averages the current 2 to 3 us after bias_en falls.
+pd_from_on bench powers the macro up and down through the sequencer in
+d_cosim, as the wakeup bench does, keeps the synthesised sequencer idle
+beside it on the same pins, and averages the current 2 to 3 us after
+bias_en falls (design notes, section 1.13).
 
 The model bench (`benches/model.py`) runs its own trim search and the block
 AC runs and transients at each corner, writes the model's parameters, runs
@@ -185,7 +187,8 @@ every planted fault was caught: the diode-connected pair at 17.4 dB of
 rejection (ff_cold), the doubled load tank at 9.7 dB of gain on the
 transistors and 9.7 dB on the model (ss_hot), and the sequencer-order fault
 with 782 failed checks. A 2-core machine is expected to need about four
-times as long. The wakeup bench is the longest run, up to about 20 minutes
-at one corner on the extracted trap.
+times as long. The wakeup bench is the longest run, 12 to 15 minutes of CPU
+at one corner on the extracted trap, and the pd_from_on bench takes about 5
+(design notes, section 6).
 
 Rows not met yet are listed in `signoff/pending`, which `make test` prints.
