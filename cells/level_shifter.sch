@@ -49,3 +49,20 @@ C {lab_pin.sym} 620 230 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l23 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 620 200 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {same as M5 for equal edges} 640 140 0 0 0.2 0.2 {}
+T {wire loads, 0.1 fF/um to vss} 940 -120 0 0 0.45 0.45 {}
+C {capa.sym} 1000 0 0 0 {name=Cwire_in m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 -30 0 0 {name=l25 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1000 30 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {10 um} 1070 -15 0 0 0.25 0.25 {}
+C {capa.sym} 1250 0 0 0 {name=Cwire_in_b m=1 value=0.8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1250 -30 0 0 {name=l27 sig_type=std_logic lab=in_b}
+C {lab_pin.sym} 1250 30 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {8 um} 1320 -15 0 0 0.25 0.25 {}
+C {capa.sym} 1000 250 0 0 {name=Cwire_out m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 220 0 0 {name=l29 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1000 280 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {10 um} 1070 235 0 0 0.25 0.25 {}
+C {capa.sym} 1250 250 0 0 {name=Cwire_out_b m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1250 220 0 0 {name=l31 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 1250 280 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {10 um} 1320 235 0 0 0.25 0.25 {}

@@ -159,3 +159,64 @@ C {lab_pin.sym} 1730 1100 0 0 {name=l70 sig_type=std_logic lab=load_down}
 C {lab_pin.sym} 1770 1130 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1770 1100 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {open while vcc_sw is up} 1820 1055 0 0 0.25 0.25 {}
+T {wire loads, 0.1 fF/um to vss} 2640 280 0 0 0.45 0.45 {}
+C {capa.sym} 2700 400 0 0 {name=Cwire_vbias m=1 value=6f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2700 370 0 0 {name=l73 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 2700 430 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {60 um} 2770 385 0 0 0.25 0.25 {}
+C {capa.sym} 2950 400 0 0 {name=Cwire_ndiode m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2950 370 0 0 {name=l75 sig_type=std_logic lab=ndiode}
+C {lab_pin.sym} 2950 430 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {50 um} 3020 385 0 0 0.25 0.25 {}
+C {capa.sym} 3200 400 0 0 {name=Cwire_nbase m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3200 370 0 0 {name=l77 sig_type=std_logic lab=nbase}
+C {lab_pin.sym} 3200 430 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {40 um} 3270 385 0 0 0.25 0.25 {}
+C {capa.sym} 3450 400 0 0 {name=Cwire_nemit m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3450 370 0 0 {name=l79 sig_type=std_logic lab=nemit}
+C {lab_pin.sym} 3450 430 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {10 um} 3520 385 0 0 0.25 0.25 {}
+C {capa.sym} 2700 650 0 0 {name=Cwire_pemit m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2700 620 0 0 {name=l81 sig_type=std_logic lab=pemit}
+C {lab_pin.sym} 2700 680 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {10 um} 2770 635 0 0 0.25 0.25 {}
+C {capa.sym} 2950 650 0 0 {name=Cwire_bias_q1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2950 620 0 0 {name=l83 sig_type=std_logic lab=bias_q1}
+C {lab_pin.sym} 2950 680 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {20 um} 3020 635 0 0 0.25 0.25 {}
+C {capa.sym} 3200 650 0 0 {name=Cwire_bias_q2 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3200 620 0 0 {name=l85 sig_type=std_logic lab=bias_q2}
+C {lab_pin.sym} 3200 680 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {40 um} 3270 635 0 0 0.25 0.25 {}
+C {capa.sym} 3450 650 0 0 {name=Cwire_vcc_sw m=1 value=25f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3450 620 0 0 {name=l87 sig_type=std_logic lab=vcc_sw}
+C {lab_pin.sym} 3450 680 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {250 um} 3520 635 0 0 0.25 0.25 {}
+C {capa.sym} 2700 900 0 0 {name=Cwire_hgate m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2700 870 0 0 {name=l89 sig_type=std_logic lab=hgate}
+C {lab_pin.sym} 2700 930 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {150 um} 2770 885 0 0 0.25 0.25 {}
+C {capa.sym} 2950 900 0 0 {name=Cwire_load_down m=1 value=12f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2950 870 0 0 {name=l91 sig_type=std_logic lab=load_down}
+C {lab_pin.sym} 2950 930 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {120 um} 3020 885 0 0 0.25 0.25 {}
+C {capa.sym} 3200 900 0 0 {name=Cwire_pd1 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3200 870 0 0 {name=l93 sig_type=std_logic lab=pd1}
+C {lab_pin.sym} 3200 930 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {5 um} 3270 885 0 0 0.25 0.25 {}
+C {capa.sym} 3450 900 0 0 {name=Cwire_pd2 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3450 870 0 0 {name=l95 sig_type=std_logic lab=pd2}
+C {lab_pin.sym} 3450 930 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {5 um} 3520 885 0 0 0.25 0.25 {}
+C {capa.sym} 2700 1150 0 0 {name=Cwire_bias_on_b m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2700 1120 0 0 {name=l97 sig_type=std_logic lab=bias_on_b}
+C {lab_pin.sym} 2700 1180 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {80 um} 2770 1135 0 0 0.25 0.25 {}
+C {capa.sym} 2950 1150 0 0 {name=Cwire_load_on_b m=1 value=6f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2950 1120 0 0 {name=l99 sig_type=std_logic lab=load_on_b}
+C {lab_pin.sym} 2950 1180 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {60 um} 3020 1135 0 0 0.25 0.25 {}
+C {capa.sym} 3200 1150 0 0 {name=Cwire_iref_pair m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3200 1120 0 0 {name=l101 sig_type=std_logic lab=iref_pair}
+C {lab_pin.sym} 3200 1180 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {30 um} 3270 1135 0 0 0.25 0.25 {}
