@@ -20,13 +20,22 @@ Xtrim    c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 0 trim_pins
 Vload_l  l_load 0 pwl(0 0 20n 0 21n {vdd})
 Eload_l  l_load_b 0 vcc l_load 1
 Rsrc_l   l_pad 0 50
-XLB_l    l_pad l_in coil l={lb}
-XLE_l    l_emit 0 coil l={le}
-XLload_l l_vcc_sw l_col coil l={lload}
+XLB_l    l_lb_pad l_lb_core coil l={lb}
+XLE_l    l_le_emit 0 coil l={le}
+XLload_l l_vcc_coil l_col_coil coil l={lload}
 Xcore_l  l_in l_emit l_cas l_col l_out l_bq1 l_bq2 0 lna_core
-Xbias_l  vcc 0 vcc 0 l_load l_load_b l_bq1 l_bq2 l_vcc_sw l_iref lna_bias
+Xbias_l  vcc 0 vcc 0 l_load l_load_b l_bq1_feed l_bq2_feed l_vcc_sw l_iref lna_bias
 Viref_l  l_iref 0 {iref_pair_v}
-Xmixer_l l_out 0 mixer_input
+Xmixer_l l_rf_out 0 mixer_input
+
+Xr_pad_l    l_pad      l_lb_pad    0  route  length=20
+Xr_in_l     l_lb_core  l_in        0  route  length=10
+Xr_emit_l   l_emit     l_le_emit   0  route  length=10
+Xr_col_l    l_col      l_col_coil  0  route  length=6
+Xr_vcc_sw_l l_vcc_coil l_vcc_sw    0  route  length=10
+Xr_out_l    l_out      l_rf_out    0  route  length=80
+Xr_bq1_l    l_bq1      l_bq1_feed  0  route  length=6
+Xr_bq2_l    l_bq2      l_bq2_feed  0  route  length=17
 
 * ---------------------------------------------------------------------------
 * Pair with its bank: negr_en at 20 ns with the bias and load up
@@ -38,15 +47,30 @@ Xmixer_l l_out 0 mixer_input
 Vnegr_p  p_negr 0 pwl(0 0 20n 0 21n {vdd_core})
 Vpair_p  p_vdd 0 {vdd_core}
 Rsrc_p   p_pad 0 50
-XLB_p    p_pad p_in coil l={lb}
-XLE_p    p_emit 0 coil l={le}
-XLload_p p_vcc_sw p_col coil l={lload}
+XLB_p    p_lb_pad p_lb_core coil l={lb}
+XLE_p    p_le_emit 0 coil l={le}
+XLload_p p_vcc_coil p_col_coil coil l={lload}
 Xcore_p  p_in p_emit p_cas p_col p_out p_bq1 p_bq2 0 lna_core
-Xbias_p  vcc 0 vcc 0 vcc 0 p_bq1 p_bq2 p_vcc_sw p_iref lna_bias
-Xmixer_p p_out 0 mixer_input
+Xbias_p  vcc 0 vcc 0 vcc 0 p_bq1_feed p_bq2_feed p_vcc_sw p_iref lna_bias
+Xmixer_p p_rf_out 0 mixer_input
 Rtie_p   p_x p_y {2*3.14159265*5.2e9*ltrap/10}
-Xbank_p  0 p_x p_y c6 c5 c4 c3 c2 c1 c0 on vdd 0 notch_capbank
-Xpair_p  p_x p_y p_iref t4 t3 t2 t1 t0 p_negr p_vdd 0 negr_pair
+Xbank_p  0 p_x_bank p_y_bank c6 c5 c4 c3 c2 c1 c0 on vdd p_vss_bank notch_capbank
+Xpair_p  p_x_pair p_y_pair p_iref t4 t3 t2 t1 t0 p_negr p_vdd 0 negr_pair
+
+Xr_pad_p    p_pad      p_lb_pad    0  route  length=20
+Xr_in_p     p_lb_core  p_in        0  route  length=10
+Xr_emit_p   p_emit     p_le_emit   0  route  length=10
+Xr_col_p    p_col      p_col_coil  0  route  length=6
+Xr_vcc_sw_p p_vcc_coil p_vcc_sw    0  route  length=10
+Xr_out_p    p_out      p_rf_out    0  route  length=80
+Xr_bq1_p    p_bq1      p_bq1_feed  0  route  length=6
+Xr_bq2_p    p_bq2      p_bq2_feed  0  route  length=17
+Xr_x_lead_p p_x_bank   p_x         0  route  length=31
+Xr_y_lead_p p_y_bank   p_y         0  route  length=25
+Xr_return_p p_vss_bank 0           ground_route  length=19
+Xr_x_pair_p p_x_pair   p_x         0  route  length=170
+Xr_y_pair_p p_y_pair   p_y         0  route  length=120
+Xw_iref_p   p_iref     0           wire   length=220
 
 .control
 set num_threads=1
