@@ -32,7 +32,7 @@ of 10 at 5.2 GHz, outside the drawn core.
                                                    |
                                                   C_a
                                                    |
-                        negr_pair across x, y      x --[Ltrap 1 nH]-- y
+                        negr_pair across x, y      x --[Ltrap 0.93 nH]-- y
                                                                       |
                                                           C_fix + 7-bit bank
                                                                       |

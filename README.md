@@ -31,7 +31,7 @@ outside the drawn core.
   Q1 emitter --[LE 0.1 nH]-- vss                          |
                                                          C_a
                                                           |
-                      negr_pair across x-y       x --[Ltrap 1 nH]-- y
+                      negr_pair across x-y       x --[Ltrap 0.93 nH]-- y
                       current from vdd,                           |
                       reference from the vcc bias          C_b = fixed + 7-bit bank
                                                                  |
