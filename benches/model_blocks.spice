@@ -76,8 +76,8 @@ Xr_cas     cas       cas_bank  0  route  length=27
 Xr_x_lead  x_bank    x         0  route  length=31
 Xr_y_lead  y_bank    y         0  route  length=25
 Xr_return  vss_bank  0         ground_route  length=19
-Xr_x_pair  x_pair    x         0  lossy_route length=170 width=2 sheet=0.088
-Xr_y_pair  y_pair    y         0  lossy_route length=120 width=2 sheet=0.088
+Xr_x_pair  x_pair    x         0  route  length=170
+Xr_y_pair  y_pair    y         0  route  length=120
 Xw_iref    iref      0         wire   length=220
 .ends model_node
 

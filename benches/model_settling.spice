@@ -68,8 +68,8 @@ Xr_bq2_p    p_bq2      p_bq2_feed  0  route  length=17
 Xr_x_lead_p p_x_bank   p_x         0  route  length=31
 Xr_y_lead_p p_y_bank   p_y         0  route  length=25
 Xr_return_p p_vss_bank 0           ground_route  length=19
-Xr_x_pair_p p_x_pair   p_x         0  lossy_route length=170 width=2 sheet=0.088
-Xr_y_pair_p p_y_pair   p_y         0  lossy_route length=120 width=2 sheet=0.088
+Xr_x_pair_p p_x_pair   p_x         0  route  length=170
+Xr_y_pair_p p_y_pair   p_y         0  route  length=120
 Xw_iref_p   p_iref     0           wire   length=220
 
 .control

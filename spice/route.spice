@@ -21,12 +21,3 @@ Ls  a  b    {henry_per_um*length}
 .param farad_per_um=0.1f
 Cw  a  vss  {farad_per_um*length}
 .ends wire
-
-* strap with its resistance, for leads that need the damping
-.subckt lossy_route a b vss length=10 width=1 sheet=0.088
-.param henry_per_um=1p farad_per_um=0.1f
-Ls  a    mid  {henry_per_um*length}
-Rs  mid  b    {sheet*length/width}
-Ca  a    vss  {farad_per_um*length/2}
-Cb  b    vss  {farad_per_um*length/2}
-.ends lossy_route

@@ -63,11 +63,8 @@ Xr_y_lead    y_bank    y             vss  route        length=25 $ bank to Ltrap
 Xr_return    vss_bank  vss                ground_route length=19 $ bank to LE's ground end
 
 * pair leads, outside the loop
-* Metal4, 2 um wide. Their 7.5 and 5.3 Ohm damp the resonance of their
-* inductance with the pair's capacitance near 16 GHz, which the pair's
-* negative conductance made oscillate at ff_cold (design notes, section 1.23).
-Xr_x_pair    x_pair    x             vss  lossy_route  length=170 width=2 sheet=0.088
-Xr_y_pair    y_pair    y             vss  lossy_route  length=120 width=2 sheet=0.088
+Xr_x_pair    x_pair    x             vss  route        length=170
+Xr_y_pair    y_pair    y             vss  route        length=120
 
 * bias, enables and trim pins
 Xw_iref      iref_pair  vss  wire  length=220
