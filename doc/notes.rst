@@ -441,6 +441,60 @@ patch now makes the same slip in the layout script as well, and the fault's
 build remakes the extracted netlist (make netlists merged). Run by hand in a
 patched copy, the ac bench at tt then read 22.7 dB of rejection.
 
+1.22 Trap coil cut by the whole loop estimate
+--------------------------------------------
+
+With the wire loads of section 6 in place and the trap coil cut by the
+whole 102 pH of routes in its loop (1 nH to 0.898 nH), the ac bench trimmed
+at cap codes 71 (tt), 38 (ss_cold), 38 (ss_hot), 126 (ff_cold) and 127
+(ff_hot), so both ff corners sat at the top of the bank. Without the cut
+(1 nH) the routes moved the notch at ss_cold, cap code 28 and tail code 25,
+from 3.498 to 3.375 GHz, about 1.2 MHz per pH, while each pH taken off the
+coil raised it by 1.7 MHz. The capacitance at x and y (the pair's drains and
+leads, the coil's terminals) raises the coil's effective inductance but not
+that of the cascode route and the bank's ground return, which lie outside
+x and y. The coil is therefore cut by 70 pH to 0.93 nH, which puts the
+notch at 3.495 GHz at those codes. The ac bench then trimmed within two
+codes of the codes without wire loads (56, 26, 26, 103 and 104).
+
+1.23 Ring at ff_cold with the wire loads
+---------------------------------------
+
+With the wire loads of section 6 the stability bench read a ring of
+87.4 mV at the trimmed codes at ff_cold (103, 14), against the 1 mV of the
+stability row, while the code above read 0.021 mV, the bias-off case
+3.3e-7 mV and tt 5.1e-7 mV. The same bench without wire loads, in the
+clean-clone run of commit f34dfb5, read 4.6e-5 mV at worst. The swing bench at ff_cold did not finish in its
+20 minutes, and a cut-down deck of the trimmed transient at ff_cold, 300 ns
+long, had not finished after 21 minutes of CPU. This failure is open, and
+the stability row is listed in signoff/pending.
+
+An AC deck at the same codes drove 1 A between x and y and walked the
+admittance y = 1/z seen there, printing its real part wherever its
+imaginary part changes sign. Without wire loads, and with every route but
+the pair's leads, each such crossing had a positive real part (the lowest
+0.010 S, at the trap's own 3.7 GHz). With the pair's leads (170 and 120 um
+of TopMetal1) the admittance crossed the negative real axis at 15.8 GHz
+(-0.064 S), a resonance of the leads' inductance with the pair's
+capacitance. Leaving out Q2's base route or the loop's routes instead left
+the real part of z near 16 GHz negative (-19.9 and -8.8 Ohm, against
+-20.1 Ohm with every route). Shorter leads moved the crossing up without
+removing it (25 um: -1.08 S at 40 GHz, 50 um: -0.45 S at 28 GHz), and the
+pair's risers lie 48 um inside its edge, so leads much shorter than 50 um
+cannot be had.
+
+5 Ohm in series with each lead made every crossing positive (0.35 S at
+15.5 GHz), and so did running the leads on Metal4, 2 um wide (7.5 and
+5.3 Ohm at 0.088 Ohm per square, 0.24 S at 15.0 GHz). With the Metal4 leads,
+however, the stability bench still read 87.2 mV at ff_cold (codes 83, 14)
+and 1.8e-7 mV at tt, and the leads' resistance cost 0.3 to 0.4 dB of gain
+and up to 2.5 dB of rejection, so they were taken out again. The ring is
+therefore not the 16 GHz resonance alone. A transient of the trimmed code
+at ff_cold with and without the pair's leads, which gives the ring's
+frequency, is the next step. Note that the drawn pair's own wiring to its
+risers is extracted as capacitance only, so any inductance there would add
+to the leads'.
+
 2. Noise contributions at ss_hot
 ================================
 
@@ -653,3 +707,410 @@ gives the worst sample of each figure.
      - 47.1 (sample 90)
      - -12.8
      - 111 to 113, 13 to 16
+
+6. Floorplan and wire loads
+===========================
+
+The macro is simulated with the drawn trap extracted (capacitance only) and
+lna_core, lna_bias and the level shifters as schematics. The wire loads of
+the schematics and of the top-level routes are estimated from the floorplan
+below. A route is a strap over ground with 1 pH/um of series inductance and
+0.1 fF/um to vss, whatever its width. Top-level routes are instances of the
+subcircuits in ``spice/route.spice`` beside their nets in
+``spice/zanotch.spice``, with their length in um. Routes that carry RF or
+lie in the trap's loop get both (``route``, capacitance split to the two
+ends), the bank's
+ground return gets its inductance only (``ground_route``), and slow and
+static nets get their capacitance only (``wire``). The model bench's block
+runs carry the same routes.
+
+6.1 Floorplan
+-------------
+
+The table below gives each cell's outline and the position of its lower-left
+corner. Coordinates are in um, with y = 0 on the lower edge of lna_core and
+the bank. The bank abuts lna_core's right edge, where the cascode strap
+leaves, so C_a's bottom plate lies 2 um from lna_core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Outline
+     - Position
+     - Outline from
+   * - lna_core
+     - 158.0 by 42.0
+     - (142.0, 0.0)
+     - estimate: one row of Ctank, Cout, Cdc, Cbe, then Q1 with Q2 above it
+   * - notch_capbank
+     - 186.0 by 86.2
+     - (302.0, 0.0)
+     - drawn
+   * - negr_pair
+     - 134.9 by 206.4
+     - (412.0, 90.0)
+     - drawn, mirrored top to bottom so that its x and y risers lie 63.6 um
+       above its lower edge
+   * - lna_bias
+     - 300.0 by 130.0
+     - (0.0, 44.0)
+     - estimate: CSW1 and CSW2 (115 um squares) at the left, the header MH,
+       CQ2 (45 um square) on the lower edge above Q2
+   * - level_shifter (bias)
+     - 16.0 by 12.0
+     - (222.0, 176.0)
+     - estimate: six devices
+   * - level_shifter (load)
+     - 16.0 by 12.0
+     - (240.0, 176.0)
+     - estimate: six devices
+
+The coils are lumped models outside the cells, and the pad is 80 by 80 um at
+(92.0, -130.0). The table below places their terminals and the output pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Terminal
+     - Position
+   * - LB
+     - pad, lna_core
+     - (192.0, -90.0), (235.0, -10.0)
+   * - LE
+     - Q1's emitter, ground
+     - (286.0, -2.0), (357.5, -2.0)
+   * - Lload
+     - collector, vcc_sw
+     - (136.0, 20.0), (132.0, 38.0)
+   * - Ltrap
+     - x, y
+     - (342.0, 100.0), (392.0, 100.0)
+   * - rf_out pin
+     -
+     - (196.0, -80.0)
+
+6.2 Routes
+----------
+
+Every top-level route is listed below. Where a route starts at a device
+inside lna_core (cas, emit, bias_q2), its length is counted from the device,
+because a schematic can carry only capacitance and that stretch's
+inductance must still be counted. The rest of such a net's wiring inside the
+cell is a capacitor in the cell's schematic (section 6.3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Net
+     - From, to
+     - Layer
+     - Width (um)
+     - Length (um)
+     - L (pH)
+     - C (fF)
+   * - cas
+     - cas
+     - Q2's emitter, C_a
+     - TopMetal1
+     - 10
+     - 27
+     - 27
+     - 2.7
+   * - x_lead
+     - x
+     - C_a, Ltrap
+     - TopMetal2
+     - 6
+     - 31
+     - 31
+     - 3.1
+   * - y_lead
+     - y
+     - bank, Ltrap
+     - TopMetal2
+     - 6
+     - 25
+     - 25
+     - 2.5
+   * - return
+     - vss
+     - bank's vss, LE's ground end
+     - TopMetal1
+     - 10
+     - 19
+     - 19
+     -
+   * - x_pair
+     - x
+     - pair, Ltrap
+     - TopMetal1
+     - 3
+     - 170
+     - 170
+     - 17.0
+   * - y_pair
+     - y
+     - pair, Ltrap
+     - TopMetal1
+     - 3
+     - 120
+     - 120
+     - 12.0
+   * - pad
+     - rf_in
+     - pad, LB
+     - TopMetal2
+     - 10
+     - 20
+     - 20
+     - 2.0
+   * - in
+     - in
+     - LB, lna_core
+     - TopMetal2
+     - 10
+     - 10
+     - 10
+     - 1.0
+   * - emit
+     - emit
+     - Q1's emitter, LE
+     - TopMetal1
+     - 10
+     - 10
+     - 10
+     - 1.0
+   * - col
+     - col
+     - Ctank, Lload
+     - TopMetal2
+     - 10
+     - 6
+     - 6
+     - 0.6
+   * - vcc_sw
+     - vcc_sw
+     - Lload, CSW1 and CSW2
+     - TopMetal2
+     - 10
+     - 10
+     - 10
+     - 1.0
+   * - out
+     - rf_out
+     - Cout, rf_out pin
+     - TopMetal2
+     - 6
+     - 80
+     - 80
+     - 8.0
+   * - bias_q1
+     - bias_q1
+     - RBAL, lna_core
+     - Metal3
+     - 1
+     - 6
+     - 6
+     - 0.6
+   * - bias_q2
+     - bias_q2
+     - Q2's base, CQ2
+     - TopMetal1
+     - 6
+     - 17
+     - 17
+     - 1.7
+   * - iref_pair
+     - iref_pair
+     - lna_bias, pair
+     - Metal3
+     - 1
+     - 220
+     -
+     - 22.0
+   * - bias_on, bias_on_b, load_on, load_on_b
+     - each
+     - level shifter, lna_bias
+     - Metal2
+     - 0.5
+     - 20 each
+     -
+     - 2.0 each
+   * - bias_en
+     - bias_en
+     - pin, level shifter, bank
+     - Metal3
+     - 0.5
+     - 520
+     -
+     - 52.0
+   * - load_en
+     - load_en
+     - pin, level shifter
+     - Metal3
+     - 0.5
+     - 120
+     -
+     - 12.0
+   * - negr_en
+     - negr_en
+     - pin, pair
+     - Metal3
+     - 0.5
+     - 30
+     -
+     - 3.0
+   * - cap_trim[6:0]
+     - each
+     - pin, bank
+     - Metal3
+     - 0.5
+     - 150 each
+     -
+     - 15.0 each
+   * - tail_trim[4:0]
+     - each
+     - pin, pair
+     - Metal3
+     - 0.5
+     - 35 each
+     -
+     - 3.5 each
+
+The trap's loop holds the cascode route, both coil leads and the bank's
+ground return, 102 um and 102 pH in all. The pair's leads are long because
+its x and y risers lie 48 um inside its left edge and the coil must sit
+beside the bank's x and y pins. They are outside the loop, in series with
+the pair's negative resistance, and moved the notch by 5 MHz at ss_cold.
+Their inductance resonates with the pair's capacitance near 16 GHz
+(section 1.23).
+Q2's base route is kept to 17 um by placing CQ2 on lna_bias's lower edge
+directly above Q2 (the design review, item Q1, found a ring with 0.2 nH).
+
+6.3 Loads inside the cells
+--------------------------
+
+Each net that a route inside an undrawn cell reaches has a capacitor to vss
+in the cell's schematic, named Cwire_NET, with the route's length beside it.
+The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Net, length (um)
+   * - lna_core
+     - in 5, bias_q1 55, emit 20, cas 12, col 125, out 10
+   * - lna_bias
+     - vbias 60, ndiode 50, nbase 40, nemit 10, pemit 10, bias_q1 20,
+       bias_q2 40, vcc_sw 250, hgate 150, load_down 120, pd1 5, pd2 5,
+       bias_on_b 80, load_on_b 60, iref_pair 30
+   * - level_shifter
+     - in 10, in_b 8, out 10, out_b 10
+
+In lna_core, cas covers Q1's collector to Q2's emitter and emit covers Q1's
+emitter to Cbe, since the straps to C_a and LE are top-level routes. col
+runs from Q2's collector past Cout to Ctank at the cell's far end, next to
+Lload. bias_q2 has no capacitor of its own, because its whole wiring is the
+top-level route. bias_on and load_on reach no device in lna_bias.
+
+6.4 Loads left out
+------------------
+
+The following are not estimated:
+
+* Resistance of every route. The loop's straps are
+  TopMetal (0.018 and 0.011 Ohm per square), 2 to 5 squares each, about
+  0.2 Ohm in all, small against the trap coil's own series resistance
+  (3.0 Ohm at 0.93 nH and Q = 10), and the tail trim takes up what remains.
+* Inductance of the wiring inside the cells that is not a top-level route.
+  The largest is col's 125 um in lna_core, which lies in series with Q2's
+  collector, a current source, and not in the load tank's loop.
+* The supply rails (vcc, vdd, vss) and the pair's ground. The rails are a
+  grid, and the pair's ground carries only its common-mode current, since
+  x and y swing in antiphase.
+* Coupling between routes, and wiring inside the drawn cells, which
+  extraction already gives as capacitance only.
+
+6.5 Trap coil
+-------------
+
+The trap coil (ltrap) is 0.93 nH, 70 pH less than before. That is the cut
+which brings the notch back to its old place at the old codes, since the
+coil's own inductance moves the notch more per pH than the routes' (section
+1.22). The ac bench trimmed at cap codes 56, 26, 26, 103 and 104 (tt,
+ss_cold, ss_hot, ff_cold, ff_hot), 23 or more from either end of the bank
+(section 6.6).
+
+6.6 Figures with the wire loads
+-------------------------------
+
+The ac bench was run at the five corners before the wire loads (trap coil
+1 nH) and after (trap coil 0.93 nH). The table below gives both, with the
+trim codes (cap, tail).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - gain_db
+     - nf_db
+     - rejection_db
+     - s11_db
+   * - tt
+     - 58, 20 to 56, 20
+     - 30.02 to 29.61
+     - 2.041 to 2.096
+     - 55.23 to 55.28
+     - -24.53 to -21.18
+   * - ss_cold
+     - 28, 25 to 26, 25
+     - 27.76 to 26.16
+     - 1.825 to 1.891
+     - 53.42 to 52.42
+     - -15.29 to -14.33
+   * - ss_hot
+     - 28, 28 to 26, 28
+     - 26.26 to 24.65
+     - 2.898 to 3.007
+     - 55.08 to 53.97
+     - -12.99 to -12.30
+   * - ff_cold
+     - 105, 14 to 103, 14
+     - 29.26 to 30.39
+     - 1.393 to 1.416
+     - 49.97 to 51.04
+     - -13.95 to -14.39
+   * - ff_hot
+     - 106, 16 to 104, 16
+     - 28.57 to 29.73
+     - 2.163 to 2.206
+     - 53.09 to 52.35
+     - -16.86 to -18.58
+
+The gain moved with the load tank's peak. The collector and vcc_sw routes
+add 16 pH to Lload's 0.6 nH, and col's wiring adds about 14 fF to the tank,
+so the peak moved 70 to 90 MHz down. At the ss corners the peak already lay
+below the band (5.01 GHz at ss_hot), so the gain at 5.2 GHz fell, and at
+the ff corners it lay above (5.35 GHz at ff_cold), so the gain rose. The
+deck of the ac bench at ss_hot, run at the new codes with groups of loads
+left out, split the 1.63 dB lost there as follows: 0.70 dB from the
+collector and vcc_sw routes (peak from 4.99 to 4.93 GHz), 0.53 dB from the
+input routes (pad, LB, Q1's emitter and base feed, 0.37 dB of it from the
+emitter route, which adds 10 % to LE) and 0.46 dB from the capacitors in
+the cells. The noise figure rose by up to 0.11 dB (ss_hot), 0.04 dB of it
+from the input routes and 0.03 dB from the cells' capacitors, which lower
+the input stage's gain. S11 at ss_hot moved by 0.69 dB: the cells'
+capacitors (mostly 7.5 fF on Q1's base) made it 0.92 dB worse and the
+emitter route 0.67 dB better, since it raises the input's real part toward
+50 Ohm. At tt S11 moved from -24.5 to -21.2 dB for the
+same reason the other way. The rejection moved by at most 1.1 dB, as the
+gain at 5.2 GHz and the tank's selectivity at 3.5 GHz did. Every ac figure
+still meets its row with a wide margin (lowest gain 24.65 dB against 18 dB,
+highest noise figure 3.01 dB against 5 dB and the 4 dB stretch, worst S11
+-12.30 dB against -8 dB, lowest rejection 51.04 dB against 35 dB).
+
