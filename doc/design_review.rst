@@ -136,10 +136,10 @@ to 1.14.
        transmission gate while the bit and negr_en are high and are pulled
        to vdd by a PMOS otherwise. The mirror gate is held biased by a
        200 uA copy of the reference.
-     - pd_from_on bench, entering power-down from on through the
-       transistor-level sequencer, project row powerdown_from_on (open,
-       because its transient does not converge at every corner; design
-       notes, section 1.13)
+     - pd_from_on bench, entering power-down from on with the sequence
+       from the RTL through d_cosim, the kit buffers at transistor level and
+       the synthesised sequencer idle beside them, row powerdown_from_on at
+       every corner at 85 C (design notes, section 1.13)
    * - F2
      - The bank's pull-ups held every off switch's drain at vdd in
        power-down, so the current rose with the number of off bits, to
@@ -262,9 +262,10 @@ below.
      - The pd_from_on bench takes the sequence from the RTL through
        d_cosim into the kit buffers at transistor level, and keeps the
        synthesised sequencer idle beside it on the same vdd, clk and rst_n
-       for its leakage. Enable is high from 60 to 700 ns in a 4 us run. The
-       synthesised netlist's function moves to a gate-level run in Icarus.
-       @@S1
+       for its leakage. Enable is high from 50 to 700 ns in a 4 us run. The
+       synthesised netlist's function moves to a gate-level run in Icarus,
+       whose first run found a hazard on the clock stop after a one-cycle
+       enable, repaired in the RTL (design notes, section 1.22).
      - powerdown_from_on row at every corner at 85 C, and the gate-level
        cases of the logic bench (logic_bench row)
    * - S2
@@ -274,7 +275,11 @@ below.
      - medium
      - Estimates from a floorplan of the macro on every net of the three
        cells and on every top-level route, with series inductance on the
-       routes (design notes, section @@S2sec). @@S2
+       routes (design notes, section 7). The routes in the trap loop come
+       to 102 pH, and the trap coil is cut from 1 to 0.93 nH, so the
+       5.2 GHz channel trims at least 8 codes from either end of the bank
+       at every corner. Each route's inductance carries 100 Ohm across it
+       to damp the lumped section's own resonance (section 1.25).
      - every row of the sign-off, rerun with the estimates. lna_core is
        drawn and extracted in the later work on the drawn core.
    * - S3
@@ -325,7 +330,8 @@ built in the later work on the drawn core, the channels and large images.
      - high
      - All of Q2's base decoupling (at least 3 pF) moves beside Q2 in
        lna_core, and the feed from lna_bias is made resistive at RF. Until
-       then the floorplan keeps the route short. @@Q1
+       then the floorplan keeps the route short: CQ2 sits on lna_bias's
+       lower edge above Q2, 17 um and 17 pH away.
      - the stability row at every corner with the route's estimate, and a
        kick case with the route's inductance in the later work on the drawn
        core
@@ -335,7 +341,8 @@ built in the later work on the drawn core, the channels and large images.
        3.66 GHz. Capacitance-only estimates would miss the shift.
      - high
      - The estimates carry about 1 pH/um of series inductance on the trap
-       loop's routes and the emitter route. @@Q2
+       loop's routes and the emitter route, as the top-level route model
+       does (design notes, section 7.2).
      - every row rerun with the estimates, and the cap code's distance
        from either end of the bank at every corner (ac bench)
    * - Q3
@@ -361,5 +368,7 @@ built in the later work on the drawn core, the channels and large images.
        end would add 5 to 10 minutes a corner.
      - medium
      - The wakeup transient is cut to what its figures need and the
-       pd_from_on schedule is shortened. @@Q5
+       pd_from_on schedule is shortened. The wakeup run is 0.8 us with
+       enable at 50 ns, and pd_from_on is 4 us with enable high from 50 to
+       700 ns (design notes, section 6).
      - the README's record of the sign-off's duration and cores
