@@ -486,10 +486,10 @@ runs. The last two checks are watched through every case.
 
 The sequencer also runs through the kit's stock OpenROAD flow at 40 MHz
 (flow/, ``make flow``) with the slow and fast Liberty corners and a 5 %
-derate. The timer cuts a loop from the registers through the clock gate's
-enable logic back to their clock pins, so the paths from the registers into
-the clock stop and the clock gate's enable are not timed by the flow. They
-have most of a period for setup, and hold is met because the registers'
+derate. The timer cuts a loop from stay_awake through awake's OR gate and
+the clock gate back to stay_awake's clock pin, so the path from stay_awake
+into the clock stop and the clock gate's enable is not timed by the flow.
+It has most of a period for setup, and hold is met because stay_awake's
 clock arrives after the gate's, by reasoning rather than by timing.
 The flow's figures are listed below, from the clean-clone ``.ci/run`` of commit f34dfb5 on 2026-12-23. Both slacks are hold
 slacks; the setup slack is above 18 ns at both corners.

@@ -30,11 +30,11 @@ set_output_delay -max 5.0 -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 
 # Clock gate exceptions
-# The registers, awake and the clock gate form a loop through the registers'
-# clock pins, which the timer cuts inside the awake logic (see
-# report_disabled_edges). Register paths into clock_stop/B and
-# clock_gate/GATE are therefore left untimed. They have most of a period for
-# setup, and hold is met because the registers' clock arrives after the
+# stay_awake, awake's OR gate and the clock gate form a loop through
+# stay_awake's clock pin, which the timer cuts at the OR gate (see
+# report_disabled_edges). The path from stay_awake into clock_stop/B and
+# clock_gate/GATE is therefore left untimed. It has most of a period for
+# setup, and hold is met because stay_awake's clock arrives after the
 # gate's.
 
 # enable reaches the clock stop and the clock gate unsynchronised. A rise
