@@ -26,7 +26,10 @@ Rrst     rst_drive rst_n 50
 Renable  enable_drive enable 50
 
 * synthesised sequencer and kit buffers
+* Every gmin and source step failed at ss and 85 C until the clock stop's
+* nodes were given their reset values as a starting guess.
 Xseq        clk rst_n enable bias_raw load_raw negr_raw ready_raw vdd 0 sequencer
+.nodeset v(xseq.awake)=0 v(xseq.stay_awake)=0 v(xseq.stoppable_clk)=0 v(xseq.gated_clk)=0
 Xbuf_bias   bias_en bias_raw  vdd 0 sg13g2_buf_2
 Xbuf_load   load_en load_raw  vdd 0 sg13g2_buf_2
 Xbuf_negr   negr_en negr_raw  vdd 0 sg13g2_buf_2

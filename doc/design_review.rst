@@ -278,8 +278,8 @@ below.
        routes (design notes, section 7). The routes in the trap loop come
        to 102 pH, and the trap coil is cut from 1 to 0.93 nH, so the
        5.2 GHz channel trims at least 8 codes from either end of the bank
-       at every corner. Each route's inductance carries 100 Ohm across it
-       to damp the lumped section's own resonance (section 1.25).
+       at every corner. Each route's inductance carries a series RC damper
+       across it for the lumped section's own resonance (section 1.25).
      - every row of the sign-off, rerun with the estimates. lna_core is
        drawn and extracted in the later work on the drawn core.
    * - S3

@@ -609,13 +609,38 @@ moves to the new Nyquist rate).
 
 Gear damps the trap's own 3.5 GHz ring as well at a 50 ps step, so the
 stability bench keeps the trapezoidal rule and the route model carries the
-loss instead. A 100 Ohm resistor across each route's inductance damps the
-section's resonance (the section's impedance is about 141 Ohm) and adds
-(omega L)^2/R in series, 0.14 Ohm on the 170 um lead at 3.5 GHz and less
-than 0.01 Ohm on each route of the trap loop. With it the cut-down deck
-decayed to 0.9 pV at 500 to 600 ns in 20 s, and the stability bench at
-ff_cold read 1.6e-8 mV at worst (trimmed code 4.7e-10 mV, code above
-5.4e-10 mV, bias off 1.6e-8 mV) in 93 s.
+loss instead. A 100 Ohm resistor across each route's inductance was tried
+first. With it the cut-down deck decayed to 0.9 pV at 500 to 600 ns in 20 s,
+and the stability bench at ff_cold read 1.6e-8 mV at worst, but the pd bench
+then lost its operating point at ss_cold and ss_hot and at the three ss
+crossings (section 4), as the resistor changed the Newton path of the DC
+solution. The route now carries a damper in parallel with its inductance,
+200 Ohm (the section's impedance) in series with a capacitor of four times
+the capacitance across the inductance (the route's whole 0.1 fF/um). The
+damper is open at DC and 16 kOhm at 3.5 GHz on the 27 um cascode route.
+With it the cut-down deck decayed to 0.9 pV in 22 s, the pd bench's cut-down
+deck at the ss_bcs_hot crossing read 0.044 uA, and the stability bench at
+ff_cold read 1.6e-8 mV at worst (trimmed code 4.6e-10 mV, code above
+4.8e-10 mV, bias off 1.6e-8 mV).
+
+1.26 Power-down operating point at ss after the stay_awake flop
+---------------------------------------------------------------
+
+With the wire loads and the stay_awake flop of section 1.22 in place, the pd
+bench's operating point failed at ss_cold and ss_hot (85 C): dynamic and
+true gmin stepping and source stepping each failed, and the transient
+operating point stopped with 'timestep too small' on Q1. The cut-down deck
+was the bench's own deck at ss_hot. It failed the same way with the
+top-level routes in every form (plain, damped, inductance replaced by
+1 mOhm, capacitance removed, and with no routes at all), and it converged
+(0.044 uA) with the sequencer synthesised from the RTL before stay_awake.
+Options tried on the failing deck were itl1 500, 40 gmin and source steps,
+rshunt 1e11 and Gear integration, and each failed. A .nodeset that gives
+the clock stop's nodes (awake, stay_awake, stoppable_clk and gated_clk)
+their reset value of 0 V converged, and the pd bench carries it. It then
+read 0.194 uA at tt, 0.044 uA at ss_cold and ss_hot and 0.877 uA at ff_cold
+and ff_hot. A nodeset is only a starting guess, and the solution is the
+circuit's own, with rst_n low and every flop reset.
 
 2. Noise contributions at ss_hot
 ================================
@@ -947,8 +972,8 @@ subcircuits in ``spice/route.spice`` beside their nets in
 lie in the trap's loop get both (``route``, capacitance split to the two
 ends), the bank's ground return gets its inductance only
 (``ground_route``), and slow and static nets get their capacitance only
-(``wire``). Each route's inductance has 100 Ohm across it, which damps the
-lumped section's own resonance (section 1.25). The model bench's block
+(``wire``). Each route's inductance has a series RC damper across it, which
+damps the lumped section's own resonance (section 1.25). The model bench's block
 runs carry the same routes.
 
 7.1 Floorplan
