@@ -5,11 +5,10 @@ Zanotch stability bench: trap ring after the pair is enabled
 .include $ROOT/spice/zanotch.spice
 .include $ROOT/benches/fixture.spice
 .param cap_code=64 tail_code=16
-.param bias_level={vdd_core} negr_start={vdd_core}
+.param bias_final={vdd_core} negr_start={vdd_core} negr_delay=1n
 
-* With the bias off at -40 C every HBT carries femtoamps and the operating
-* point fails on the self-heating nodes. 1 TOhm to ground from each node
-* gives it a solution and adds no damping that the trap would notice.
+* 1 TOhm to ground from each node helps the operating points near the bias
+* and adds no damping that the trap would notice.
 .option rshunt=1e12
 
 * supplies
@@ -18,10 +17,13 @@ Vdd      vdd 0 {vdd_core}
 
 * enables
 * negr_en starts high for the search, then low so that each transient
-* starts from a settled bias and enables the pair at 1 ns.
-Vbias    bias_drive 0 {bias_level}
-Vload    load_drive 0 {bias_level}
-Vnegr    negr_drive 0 pulse({negr_start} {vdd_core} 1n 1n 1n 1 2)
+* starts from a settled bias and enables the pair at negr_delay. The bias-off
+* case starts biased too and turns bias and load off at 1 ns, because with
+* every HBT at femtoamps its own operating point fails on the self-heating
+* nodes at some corners.
+Vbias    bias_drive 0 pulse({vdd_core} {bias_final} 1n 1n 1n 1 2)
+Vload    load_drive 0 pulse({vdd_core} {bias_final} 1n 1n 1n 1 2)
+Vnegr    negr_drive 0 pulse({negr_start} {vdd_core} {negr_delay} 1n 1n 1 2)
 Rbias    bias_drive bias_en 1k
 Rload    load_drive load_en 1k
 Rnegr    negr_drive negr_en 1k
@@ -62,13 +64,14 @@ let trap = v(xdut.x) - v(xdut.y)
 meas tran ring_above pp trap from=500n to=600n
 set ring_above = "$&ring_above"
 
-* bias off, negr_en high
+* bias off 100 ns before negr_en rises
 alterparam tail_code = $tail_code
-alterparam bias_level = 0
+alterparam bias_final = 0
+alterparam negr_delay = 101n
 reset
-tran 10p 600n 0 50p
+tran 10p 700n 0 50p
 let trap = v(xdut.x) - v(xdut.y)
-meas tran ring_off pp trap from=500n to=600n
+meas tran ring_off pp trap from=600n to=700n
 
 let ring_trim_mv = 500 * $ring_trim
 let ring_above_mv = 500 * $ring_above

@@ -162,21 +162,21 @@ at tt and at the corners of lowest gain (ss_hot) and lowest rejection
 
 .. figure:: plot_gain_s11.png
 
-   Gain and S11 from 3 to 6 GHz (make plots, 2026-12-23, commit 60902d3).
+   Gain and S11 from 3 to 6 GHz (make plots, 2026-12-24, commit 1de740a).
 
 .. figure:: plot_nf.png
 
-   Noise figure from 5.0 to 5.4 GHz (make plots, 2026-12-23, commit 60902d3).
+   Noise figure from 5.0 to 5.4 GHz (make plots, 2026-12-24, commit 1de740a).
 
 .. figure:: plot_rejection_codes.png
 
    Image rejection against cap_trim, 12 codes either side of each corner's
-   trimmed code at its trimmed tail code (make plots, 2026-12-23, commit 60902d3).
+   trimmed code at its trimmed tail code (make plots, 2026-12-24, commit 1de740a).
 
 .. figure:: plot_wakeup.png
 
    Wake-up at tt: the enables and the wanted over image output ratio in
-   10 ns windows (make plots, 2026-12-23, commit 60902d3).
+   10 ns windows (make plots, 2026-12-24, commit 1de740a).
 
 5. Power states and sequencing
 ==============================

@@ -612,9 +612,11 @@ stability bench keeps the trapezoidal rule and the route model carries the
 loss instead. A 100 Ohm resistor across each route's inductance was tried
 first. With it the cut-down deck decayed to 0.9 pV at 500 to 600 ns in 20 s,
 and the stability bench at ff_cold read 1.6e-8 mV at worst, but the pd bench
-then lost its operating point at ss_cold and ss_hot and at the three ss
-crossings (section 4), as the resistor changed the Newton path of the DC
-solution. The route now carries a damper in parallel with its inductance,
+then lost its operating point at the three ss crossings (section 4). Its
+deck at ss_bcs_hot converged with the plain routes and failed with the
+resistor, which changes the Newton path of the DC solution. (It failed at
+ss_cold and ss_hot as well, for the reason of section 1.26.) The route now
+carries a damper in parallel with its inductance,
 200 Ohm (the section's impedance) in series with a capacitor of four times
 the capacitance across the inductance (the route's whole 0.1 fF/um). The
 damper is open at DC and 16 kOhm at 3.5 GHz on the 27 um cascode route.
@@ -641,6 +643,24 @@ their reset value of 0 V converged, and the pd bench carries it. It then
 read 0.194 uA at tt, 0.044 uA at ss_cold and ss_hot and 0.877 uA at ff_cold
 and ff_hot. A nodeset is only a starting guess, and the solution is the
 circuit's own, with rst_n low and every flop reset.
+
+1.27 Bias-off operating point in the stability bench
+----------------------------------------------------
+
+With the damped routes of section 1.25, ``make crossings`` lost the
+stability bench's bias-off case at ss_bcs_hot. Its operating point, with
+bias_en and load_en low, failed every gmin and source step and then the
+transient operating point, with every node at NaN and Q1 named. A cut-down
+deck of that case alone reproduced it, and converged with rshunt 1e11 or
+1e10 in place of 1e12, with gmin 1e-13, or with the plain routes. The first
+of these, tried in the bench at the five corners and the six crossings,
+converged at each but ff_wcs_hot, where the same case failed in the same
+way. The operating point with every HBT at femtoamps is therefore left out.
+The bias-off case now starts biased, like the other two, takes bias_en and
+load_en low at 1 ns and raises negr_en at 101 ns, and its ring is read
+500 ns later, from 600 to 700 ns. It ran at the five corners and the six
+crossings, with ring_bias_off_mv from 7.9e-7 (ss_bcs_cold) to 4.6e-5 mV
+(ff_hot_low), the rest of the bias's own discharge.
 
 2. Noise contributions at ss_hot
 ================================
@@ -791,15 +811,15 @@ outside CI at six crossings of the specification's ranges by
 (slow and cold at high supply, fast and hot at low supply, and slow MOS
 against bcs passives and HBT, fast MOS against wcs, each cold and hot). The
 pd bench runs at 85 C at every crossing, as its row does. The table below
-gives the figures of the run on the extracted trap with C_fix at 17.2 um
-(``make crossings`` on 2026-12-23, commit 60902d3). Every figure meets its
-row. In that run the ac bench at ss_bcs_cold was voided: ngspice's
-integrated input noise read NaN there while the noise spectrum was sound
-(0.554 nV per root Hz at 5.2 GHz), and the noise figure's log10 failed. The
-ac bench now averages the spectrum over the band in place of the integrated
-total (1.41 dB at that crossing, and 2.041 dB at tt against 2.0406 dB from
-the total), and the crossing's ac bench was rerun alone with that change.
-The power-down from on bench was not run at the crossings (section 1.13).
+gives the figures with the wire loads of section 7, from ``make crossings``
+on 2026-12-24 at commit 1de740a, with the stability bench rerun alone at
+the crossings after the change of section 1.27. Every figure meets its row,
+and the cap codes lie 24 or more from either end of the bank. The first
+``make crossings`` with the wire loads, with a plain resistor across each
+route's inductance, lost the pd bench's operating point at the three ss
+crossings (section 1.25), and the run at commit 1de740a lost the
+stability bench's bias-off case at ss_bcs_hot (section 1.27). The power-down
+from on bench was not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -814,59 +834,69 @@ The power-down from on bench was not run at the crossings (section 1.13).
      - vce_max_v
      - pd current_ua
    * - ss_cold_high: ss, wcs, wcs, -40 C, 1.89 V, 1.26 V
-     - 28, 20
-     - 28.0
-     - 53.5
-     - -16.3
-     - 1.80
-     - 5.5e-9
-     - 1.207
-     - 0.047
+     - 26, 20
+     - 26.4
+     - 50.4
+     - -15.1
+     - 1.86
+     - 1.4e-6
+     - 1.223
+     - 0.048
    * - ff_hot_low: ff, bcs, bcs, 85 C, 1.71 V, 1.14 V
-     - 105, 20
-     - 28.4
+     - 103, 19
+     - 29.6
      - 54.6
-     - -16.8
-     - 2.19
-     - 3.6e-5
-     - 1.190
-     - 0.79
+     - -19.3
+     - 2.24
+     - 4.6e-5
+     - 1.188
+     - 0.82
    * - ss_bcs_cold: ss, bcs, bcs, -40 C, 1.71 V, 1.14 V
-     - 105, 19
-     - 29.2
-     - 51.0
-     - -15.0
-     - 1.41 (rerun)
-     - 3.1e-9
-     - 1.364
+     - 103, 19
+     - 30.4
+     - 52.1
+     - -15.9
+     - 1.44
+     - 7.9e-7
+     - 1.359
      - 0.044
    * - ss_bcs_hot: ss, bcs, bcs, 85 C, 1.71 V, 1.14 V
-     - 105, 21
-     - 28.4
-     - 54.2
-     - -16.8
-     - 2.19
-     - 4.6e-7
+     - 103, 21
+     - 29.7
+     - 55.4
+     - -19.4
+     - 2.24
+     - 4.3e-5
      - 1.185
      - 0.044
    * - ff_wcs_cold: ff, wcs, wcs, -40 C, 1.89 V, 1.26 V
-     - 28, 20
-     - 27.9
-     - 52.8
-     - -16.3
-     - 1.81
-     - 6.8e-8
-     - 1.210
-     - 0.85
+     - 27, 19
+     - 26.3
+     - 50.6
+     - -15.2
+     - 1.86
+     - 1.3e-5
+     - 1.235
+     - 0.88
    * - ff_wcs_hot: ff, wcs, wcs, 85 C, 1.89 V, 1.26 V
-     - 29, 22
-     - 26.5
-     - 54.6
-     - -14.0
-     - 2.85
-     - 3.7e-5
-     - 1.265
-     - 0.85
+     - 27, 23
+     - 24.9
+     - 52.5
+     - -13.1
+     - 2.95
+     - 3.4e-5
+     - 1.264
+     - 0.88
+
+Before the wire loads, on the extracted trap with C_fix at 17.2 um
+(``make crossings`` on 2026-12-23, commit 60902d3), every figure met its row
+as well, with gain from 26.5 to 29.2 dB, rejection from 51.0 to 54.6 dB and
+vce_max_v up to 1.364 V. In that run the ac bench at ss_bcs_cold was voided:
+ngspice's integrated input noise read NaN there while the noise spectrum
+was sound (0.554 nV per root Hz at 5.2 GHz), and the noise figure's log10
+failed. The ac bench now averages the spectrum over the band in place of
+the integrated total (1.41 dB at that crossing, and 2.041 dB at tt against
+2.0406 dB from the total).
 
 On the schematic, before the drawn trap, the same crossings trimmed at cap
 codes 27 to 28 and 113 to 114, and every figure met its row except the pd
