@@ -41,9 +41,11 @@ Xr_bq2_l    l_bq2      l_bq2_feed  0  route  length=17
 * Pair with its bank: negr_en at 20 ns with the bias and load up
 * ---------------------------------------------------------------------------
 
-* The coil's series resistance ties x to y as the coil does at DC. The coil
-* itself is left out, because without the cascode node's damping the pair
-* would make it oscillate.
+* The trap is in place as in the macro: C_a on the cascode node through its
+* route, the coil between x and y and the bank's ground return. A resistor
+* tying x to y in the coil's place, with C_a grounded, closed the pair's
+* leads (290 pH) into a 16 GHz tank that the pair drove into oscillation
+* (design notes, section 1.28).
 Vnegr_p  p_negr 0 pwl(0 0 20n 0 21n {vdd_core})
 Vpair_p  p_vdd 0 {vdd_core}
 Rsrc_p   p_pad 0 50
@@ -53,8 +55,8 @@ XLload_p p_vcc_coil p_col_coil coil l={lload}
 Xcore_p  p_in p_emit p_cas p_col p_out p_bq1 p_bq2 0 lna_core
 Xbias_p  vcc 0 vcc 0 vcc 0 p_bq1_feed p_bq2_feed p_vcc_sw p_iref lna_bias
 Xmixer_p p_rf_out 0 mixer_input
-Rtie_p   p_x p_y {2*3.14159265*5.2e9*ltrap/10}
-Xbank_p  0 p_x_bank p_y_bank c6 c5 c4 c3 c2 c1 c0 on vdd p_vss_bank notch_capbank
+XLtrap_p p_x p_y coil l={ltrap}
+Xbank_p  p_cas_bank p_x_bank p_y_bank c6 c5 c4 c3 c2 c1 c0 on vdd p_vss_bank notch_capbank
 Xpair_p  p_x_pair p_y_pair p_iref t4 t3 t2 t1 t0 p_negr p_vdd 0 negr_pair
 
 Xr_pad_p    p_pad      p_lb_pad    0  route  length=20
@@ -65,6 +67,7 @@ Xr_vcc_sw_p p_vcc_coil p_vcc_sw    0  route  length=10
 Xr_out_p    p_out      p_rf_out    0  route  length=80
 Xr_bq1_p    p_bq1      p_bq1_feed  0  route  length=6
 Xr_bq2_p    p_bq2      p_bq2_feed  0  route  length=17
+Xr_cas_p    p_cas      p_cas_bank  0  route  length=27
 Xr_x_lead_p p_x_bank   p_x         0  route  length=31
 Xr_y_lead_p p_y_bank   p_y         0  route  length=25
 Xr_return_p p_vss_bank 0           ground_route  length=19

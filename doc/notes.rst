@@ -662,6 +662,30 @@ load_en low at 1 ns and raises negr_en at 101 ns, and its ring is read
 crossings, with ring_bias_off_mv from 7.9e-7 (ss_bcs_cold) to 4.6e-5 mV
 (ff_hot_low), the rest of the bias's own discharge.
 
+1.28 Pair oscillating in the model bench's settling deck
+---------------------------------------------------------
+
+The first clean-clone ``.ci/run`` with the wire loads was stopped after 31
+minutes, because the model bench's settling deck had run 16 minutes at
+ff_cold and ff_hot without an end, and had read tau_pair_ns 82.4 at tt
+against 9.0 before the wire loads. That deck's pair case tied x to y with
+the coil's series resistance (3 Ohm) in the coil's place and took C_a to
+ground, so that the trap could not ring at 3.5 GHz. With the routes, the
+pair's leads (170 and 120 pH) closed through that tie into a 16 GHz tank.
+A copy of the tt deck run to 100 ns with x, x_pair and y_pair saved showed
+the pair's differential voltage grow from microvolts at 55 ns to 1.5 V
+peak to peak at 15.7 GHz by 80 ns. The macro itself does not do this: the
+stability bench's trimmed case, rerun at tt to 150 ns with a 2 ps largest
+step and the pair's leads saved, decays from 5 uV at 5 ns to 2 nV at
+149 ns.
+
+The pair case now has the trap in place as the macro has it, C_a on the
+cascode node through its route, the coil between x and y and the ground
+return. At tt it read tau_pair_ns 8.96 and tau_load_ns 34.6 in 6 s, and a
+run with a 2 ps largest step to 150 ns showed the pair's voltage decaying
+to 9 nV. model/params_tt.txt was remade (``make model-params``); the copy
+committed before still held cap code 58 from before the trap coil's cut.
+
 2. Noise contributions at ss_hot
 ================================
 
