@@ -136,14 +136,16 @@ npn13G2 devices the HBT corner.
 
 Every row of the specification, and the project's own rows, is listed
 below with its limit, its typical figure, its worst figure and where that
-was met, from the clean-clone ``.ci/run`` of commit f34dfb5 on 2026-12-23. The Netlist column is the sign-off's own label.
-"schematic" marks the transistor rows, simulated with the trap's two drawn
-cells as extracted (section 8) and the cells that are not drawn yet
-(lna_core, lna_bias, level_shifter) from their schematics. model_agreement
+was met, from the ``make release`` run of commit 66255be on 2026-12-24, in a clean clone after its ``.ci/run``. The Netlist column is the sign-off's own
+label. "schematic" marks the transistor rows, simulated with the trap's two
+drawn cells as extracted (section 8) and the cells that are not drawn yet
+(lna_core, lna_bias, level_shifter) from their schematics, with wire loads
+estimated from a floorplan of the macro, series inductance included, on
+their nets and on the routes between the cells. model_agreement
 and model_gain are figures of the behavioural model (section 7) on block
 runs of that same netlist, and "configured" marks the logic and flow rows
-(section 9), which no process corner bears on. powerdown_from_on is the one
-row open (section 10). Stretch rows gate nothing.
+(section 9), which no process corner bears on. Every row is met and none
+is open (section 10). Stretch rows gate nothing.
 
 .. include:: results_zanotch.rst
 
@@ -254,7 +256,8 @@ The notch is trimmed once for each part with the amplifier on and a tone at
 
 This is the search that every bench runs in its own deck. At the five
 corners it settles at the codes below, from the ac bench's runs on the
-extracted trap, at least 21 codes from either end of the bank.
+extracted trap with the wire loads, at least 23 codes from either end of
+the bank.
 
 The trim codes found at each corner are listed below, from the ac bench in
 the same run.
@@ -266,19 +269,19 @@ the same run.
      - cap_trim
      - tail_trim
    * - tt
-     - 58
+     - 56
      - 20
    * - ss_cold
-     - 28
+     - 26
      - 25
    * - ss_hot
-     - 28
+     - 26
      - 28
    * - ff_cold
-     - 105
+     - 103
      - 14
    * - ff_hot
-     - 106
+     - 104
      - 16
 
 7. Behavioural model
@@ -315,8 +318,10 @@ and the model warns when bias_en rises with other codes on its trim pins.
 
 The model bench also runs the whole circuit's AC gain at 5.2 GHz at the same
 codes, in a separate simulation, and prints the difference as gain_error_db.
-Its figures at each corner are listed below, from the clean-clone ``.ci/run`` of commit f34dfb5 on 2026-12-23. wakeup_us is the
-model's time from enable to within 1 dB of its final gain.
+Its figures at each corner are listed below, from the ``make release`` run of commit 66255be on 2026-12-24, in a clean clone after its ``.ci/run``.
+wakeup_us is the model's time from enable to within 1 dB of its final gain.
+The block runs carry the same route estimates as the macro, and the pair's
+time constant is taken with the trap in place.
 
 .. list-table::
    :header-rows: 1
@@ -329,44 +334,44 @@ model's time from enable to within 1 dB of its final gain.
      - Load supply tau
      - Pair tau
    * - tt
-     - 29.80
-     - 0.22
-     - 54.24
+     - 29.46
+     - 0.15
+     - 54.76
      - 0.362
-     - 34.3 ns
+     - 34.6 ns
      - 9.0 ns
    * - ss_cold
-     - 27.70
-     - 0.06
-     - 52.29
-     - 0.366
-     - 42.8 ns
+     - 26.18
+     - 0.02
+     - 51.76
+     - 0.367
+     - 43.1 ns
      - 14.7 ns
    * - ss_hot
-     - 26.30
-     - 0.04
-     - 54.44
+     - 24.76
+     - 0.11
+     - 54.23
      - 0.367
-     - 39.8 ns
+     - 40.0 ns
      - 12.3 ns
    * - ff_cold
-     - 28.96
-     - 0.30
-     - 49.72
-     - 0.261
-     - 29.7 ns
+     - 30.14
+     - 0.25
+     - 50.85
+     - 0.263
+     - 29.8 ns
      - 6.9 ns
    * - ff_hot
-     - 28.27
-     - 0.30
-     - 52.82
-     - 0.269
-     - 28.0 ns
+     - 29.49
+     - 0.23
+     - 52.20
+     - 0.271
+     - 28.2 ns
      - 6.4 ns
 
 With the load tank's capacitor doubled (the planted fault of section 10),
-the model's gain at tt falls to 13.2 dB and the circuit's to 13.4 dB, so
-gain_error_db stays small while the model_gain row fails.
+the model's gain at tt falls to 12.5 dB and the circuit's to 12.7 dB in the
+same run, so gain_error_db stays small while the model_gain row fails.
 
 8. Layout
 =========
@@ -382,7 +387,7 @@ macro (the HBT core, the bias, the level shifters and the four coils) is not
 drawn yet.
 
 The size and wiring of each drawn cell are listed below, from
-``signoff run signoff/trap.toml`` in the clean-clone ``.ci/run`` of commit f34dfb5 on 2026-12-23. Both cells have no DRC error in
+``signoff run signoff/trap.toml --release`` in the ``make release`` run of commit 66255be on 2026-12-24, in a clean clone after its ``.ci/run``. Both cells have no DRC error in
 the kit's KLayout deck and match their schematics in LVS.
 
 .. list-table::
@@ -491,7 +496,7 @@ the clock gate back to stay_awake's clock pin, so the path from stay_awake
 into the clock stop and the clock gate's enable is not timed by the flow.
 It has most of a period for setup, and hold is met because stay_awake's
 clock arrives after the gate's, by reasoning rather than by timing.
-The flow's figures are listed below, from the clean-clone ``.ci/run`` of commit f34dfb5 on 2026-12-23. Both slacks are hold
+The flow's figures are listed below, from the ``make release`` run of commit 66255be on 2026-12-24, in a clean clone after its ``.ci/run``. Both slacks are hold
 slacks; the setup slack is above 18 ns at both corners.
 
 .. list-table::
@@ -505,31 +510,31 @@ slacks; the setup slack is above 18 ns at both corners.
      - 0
    * - slack_slow_ns (slow corner, 1.08 V, 125 C)
      - at least 0
-     - 0.319
+     - 0.270
    * - slack_fast_ns (fast corner, 1.32 V, -40 C)
      - at least 0
-     - 0.132
+     - 0.116
 
 10. Sign-off and open items
 ===========================
 
-The figures of section 4 come from ``signoff run signoff/zanotch.toml``, run
-by ``.ci/run`` from a clean clone, which judges every row at the five corners
-and the mismatch samples against the specification's locked limits. The
-trap's cells are also judged alone by ``signoff run signoff/trap.toml``.
-The clean-clone run of commit f34dfb5 took about 1070 s on 8 cores, of
-which the macro's spec check took 914 s. It ended SIGNOFF PASS for the trap
-and SIGNOFF FAIL for the macro, on its fault check alone: the
-diode-connected pair's patch then changed only the schematic, so the drawn
-pair no longer matched it and the fault's runs were voided. The patch now
-makes the slip in the layout script too, and its build remakes the
-extracted netlist. The next clean-clone run, of commit eb984d0, took 1079 s
-on 8 cores, gave the same figures, and ended SIGNOFF PASS for the trap and
-SIGNOFF OPEN for the macro with powerdown_from_on the only open row, every
-fault caught.
+The figures of section 4 come from ``signoff run signoff/zanotch.toml``,
+which judges every row at the five corners and the mismatch samples against
+the specification's locked limits. The trap's cells are also judged alone
+by ``signoff run signoff/trap.toml``. ``.ci/run`` runs both from a clean
+clone, and ``make release`` runs both again with ``--release``, which bars
+any open item.
+
+The clean-clone ``.ci/run`` of commit 66255be on 2026-12-24 took 1235 s on
+8 cores, of which the macro's spec check took 1044 s and its fault runs
+92 s, and ended SIGNOFF PASS on both configurations. ``make release`` in
+the same clone then ended SIGNOFF PASS on both, with 912 s in the macro's
+spec check, and its figures are the ones quoted here. The macro's benches
+take about 110 minutes of CPU, one thread a run, so a machine with 2 cores
+is expected to need about 55 minutes for the spec check.
 
 Four faults are planted as patches and each must be caught. The table
-below gives what caught each in the run of commit eb984d0.
+below gives what caught each in the ``make release`` run of commit 66255be.
 
 .. list-table::
    :header-rows: 1
@@ -539,24 +544,25 @@ below gives what caught each in the run of commit eb984d0.
      - Figure under the fault
    * - the pair wired diode-connected, in schematic and layout
      - image_rejection
-     - 17.4 dB at ff_cold
+     - 17.8 dB at ff_cold
    * - the load tank's capacitor doubled
      - gain
-     - 9.7 dB at ss_hot
+     - 9.0 dB at ss_hot
    * - the load tank's capacitor doubled
      - model_gain
-     - 9.7 dB at ss_hot
+     - 9.1 dB at ss_hot
    * - the pair's cross-coupling swapped in its layout script
      - LVS of negr_pair
      - devices wired differently
    * - the sequencer enabling the pair with the bias
      - logic_bench
-     - 782 failed checks
+     - 1564 failed checks, RTL and gates together
 
-One row is open. powerdown_from_on is the project's own row for the
-power-down current reached from on through the transistor-level sequencer.
-Its transient stops with 'timestep too small' at a clock edge at some
-corners, whatever the integration settings tried, so it has no figure at
-every corner. The specification's powerdown_current row, from a power-down
-operating point at the trim codes of highest current, is met. The design
-notes, section 1.13, keep the attempts.
+No row is open and the list of open items (signoff/pending) is empty.
+powerdown_from_on, the project's own row for the power-down current reached
+from on through the sequencer, is met at the five corners at 85 C, at
+0.22 uA at tt and 0.89 uA at ff. What the sign-off does not cover yet is
+named in sections 1 and 8 and in the design notes (section 7): lna_core,
+lna_bias and the level shifters are simulated from their schematics with
+wire loads estimated from a floorplan rather than extracted, and the coils
+are lumped models.

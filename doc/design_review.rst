@@ -371,4 +371,7 @@ built in the later work on the drawn core, the channels and large images.
        pd_from_on schedule is shortened. The wakeup run is 0.8 us with
        enable at 50 ns, and pd_from_on is 4 us with enable high from 50 to
        700 ns (design notes, section 6).
-     - the README's record of the sign-off's duration and cores
+     - the README's record of the sign-off's duration and cores: the
+       clean-clone run of commit 66255be took 1235 s on 8 cores, with the
+       wakeup bench at up to 8.1 minutes a corner and pd_from_on at up
+       to 3.0

@@ -549,7 +549,7 @@ carried the "-" flag of the padded name on to the counts in the same
 $display, so the name is padded in a call of its own.
 
 1.24 Trap coil cut by the whole loop estimate
---------------------------------------------
+---------------------------------------------
 
 With the wire loads of section 7 in place and the trap coil cut by the
 whole 102 pH of routes in its loop (1 nH to 0.898 nH), the ac bench trimmed
@@ -565,7 +565,7 @@ notch at 3.495 GHz at those codes. The ac bench then trimmed within two
 codes of the codes without wire loads (56, 26, 26, 103 and 104).
 
 1.25 Ring at ff_cold with the wire loads
----------------------------------------
+----------------------------------------
 
 With the wire loads of section 7 the stability bench read a ring of
 87.4 mV at the trimmed codes at ff_cold (103, 14), against the 1 mV of the
@@ -663,7 +663,7 @@ crossings, with ring_bias_off_mv from 7.9e-7 (ss_bcs_cold) to 4.6e-5 mV
 (ff_hot_low), the rest of the bias's own discharge.
 
 1.28 Pair oscillating in the model bench's settling deck
----------------------------------------------------------
+--------------------------------------------------------
 
 The first clean-clone ``.ci/run`` with the wire loads was stopped after 31
 minutes, because the model bench's settling deck had run 16 minutes at
@@ -979,39 +979,54 @@ gives the worst sample of each figure.
 6. Run times
 ============
 
-The CPU time of one run of the two longest benches is listed below for each
-corner, from ``signoff sim`` runs on one thread each, with the pd_from_on
-bench at 85 C. The runs shared the machine with other simulations, so a
-quiet machine may need less. Both benches were run on the extracted trap,
-the pd_from_on bench as in section 1.13 and the wakeup bench at 0.8 us
-(section 3).
+The time of one run of each of the three longest benches is listed below
+for each corner, from the ``make release`` run of commit 66255be on
+2026-12-24 in a clean clone, read from the times of each run's files. Every
+run used one thread and the runs shared the 8 cores, eight at a time. The
+pd_from_on bench runs at 85 C, and the wakeup bench to 0.8 us (section 3).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - pd_from_on
      - wakeup
+     - swing
+     - pd_from_on
    * - tt
-     - 4.8 min
-     - 13.3 min
+     - 7.6 min
+     - 4.2 min
+     - 2.8 min
    * - ss_cold
-     - 5.0 min
-     - 14.7 min
+     - 7.7 min
+     - 4.5 min
+     - 2.8 min
    * - ss_hot
-     - 4.9 min
-     - 14.9 min
+     - 7.3 min
+     - 4.0 min
+     - 2.8 min
    * - ff_cold
-     - 5.0 min
-     - 14.5 min
+     - 8.1 min
+     - 4.8 min
+     - 3.0 min
    * - ff_hot
-     - 5.0 min
-     - 12.4 min
+     - 7.6 min
+     - 4.9 min
+     - 3.0 min
 
-The wakeup runs at 0.8 us at the other three corners read wakeup_us 0.39,
-0.39 and 0.21 us, rejection_db 43.40, 45.70 and 43.05 dB and
-rejection_at_ready_db 43.35, 45.56 and 42.97 dB at ss_cold, ss_hot and
-ff_hot, with ready_us 0.462 us at each.
+The macro's benches took 109 minutes in all: wakeup 38, swing 22,
+stability 19 (five corners and ten samples at 1.2 to 1.4 minutes each),
+pd_from_on 14, ac 5.5 (fifteen runs), pd 3.1, model 2.2, iip3 1.7, logic
+1.4 and flow 1.0. The spec check took 912 s on 8 cores in that run and
+1044 s in the ``.ci/run`` before it.
+
+The wakeup runs read wakeup_us 0.38, 0.39, 0.39, 0.21 and 0.21 us and
+rejection_at_ready_db 44.58, 42.40, 44.26, 41.13 and 43.07 dB at tt, ss_cold,
+ss_hot, ff_cold and ff_hot, with ready_us 0.462 us at each. At tt the pair
+now raises the gain at 5.2 GHz by 1.09 dB (the model's share with the pair
+on against off), so the gain comes within 1 dB of its final figure only
+after negr_en, at 0.38 us, where it came within 1 dB with the load supply
+before the wire loads, at 0.21 us. The model put tt at 0.36 us before and
+after.
 
 7. Floorplan and wire loads
 ===========================
@@ -1355,8 +1370,10 @@ ss_cold, ss_hot, ff_cold, ff_hot), 23 or more from either end of the bank
 -------------------------------
 
 The ac bench was run at the five corners before the wire loads (trap coil
-1 nH) and after (trap coil 0.93 nH). The table below gives both, with the
-trim codes (cap, tail).
+1 nH, the clean-clone ``.ci/run`` of commit f34dfb5) and after (trap coil
+0.93 nH, the ``make release`` run of commit 66255be, with the damped routes
+of section 1.25). The table below gives both, with the trim codes (cap,
+tail).
 
 .. list-table::
    :header-rows: 1
@@ -1371,7 +1388,7 @@ trim codes (cap, tail).
      - 58, 20 to 56, 20
      - 30.02 to 29.61
      - 2.041 to 2.096
-     - 55.23 to 55.28
+     - 55.23 to 55.29
      - -24.53 to -21.18
    * - ss_cold
      - 28, 25 to 26, 25
@@ -1383,19 +1400,19 @@ trim codes (cap, tail).
      - 28, 28 to 26, 28
      - 26.26 to 24.65
      - 2.898 to 3.007
-     - 55.08 to 53.97
-     - -12.99 to -12.30
+     - 55.08 to 53.98
+     - -12.99 to -12.29
    * - ff_cold
      - 105, 14 to 103, 14
      - 29.26 to 30.39
      - 1.393 to 1.416
-     - 49.97 to 51.04
+     - 49.97 to 51.03
      - -13.95 to -14.39
    * - ff_hot
      - 106, 16 to 104, 16
      - 28.57 to 29.73
      - 2.163 to 2.206
-     - 53.09 to 52.35
+     - 53.09 to 52.34
      - -16.86 to -18.58
 
 The gain moved with the load tank's peak. The collector and vcc_sw routes
@@ -1410,7 +1427,7 @@ input routes (pad, LB, Q1's emitter and base feed, 0.37 dB of it from the
 emitter route, which adds 10 % to LE) and 0.46 dB from the capacitors in
 the cells. The noise figure rose by up to 0.11 dB (ss_hot), 0.04 dB of it
 from the input routes and 0.03 dB from the cells' capacitors, which lower
-the input stage's gain. S11 at ss_hot moved by 0.69 dB: the cells'
+the input stage's gain. S11 at ss_hot moved by 0.70 dB: the cells'
 capacitors (mostly 7.5 fF on Q1's base) made it 0.92 dB worse and the
 emitter route 0.67 dB better, since it raises the input's real part toward
 50 Ohm. At tt S11 moved from -24.5 to -21.2 dB for the
@@ -1418,4 +1435,4 @@ same reason the other way. The rejection moved by at most 1.1 dB, as the
 gain at 5.2 GHz and the tank's selectivity at 3.5 GHz did. Every ac figure
 still meets its row with a wide margin (lowest gain 24.65 dB against 18 dB,
 highest noise figure 3.01 dB against 5 dB and the 4 dB stretch, worst S11
--12.30 dB against -8 dB, lowest rejection 51.04 dB against 35 dB).
+-12.29 dB against -8 dB, lowest rejection 51.03 dB against 35 dB).
