@@ -529,7 +529,10 @@ The clean-clone ``.ci/run`` of commit 66255be on 2026-12-24 took 1235 s on
 8 cores, of which the macro's spec check took 1044 s and its fault runs
 92 s, and ended SIGNOFF PASS on both configurations. ``make release`` in
 the same clone then ended SIGNOFF PASS on both, with 912 s in the macro's
-spec check, and its figures are the ones quoted here. The macro's benches
+spec check, and its figures are the ones quoted here. The clean-clone
+``.ci/run`` of commit 3dd3e5d, which changed only the documents, took 1039 s
+on 8 cores with the same figures, and its ``make release`` also ended
+SIGNOFF PASS on both configurations. The macro's benches
 take about 110 minutes of CPU, one thread a run, so a machine with 2 cores
 is expected to need about 55 minutes for the spec check.
 

@@ -199,7 +199,10 @@ check). Every planted fault was caught in the release run: the
 diode-connected pair at 17.8 dB of rejection (ff_cold), the doubled load
 tank at 9.0 dB of gain on the transistors and 9.1 dB on the model (ss_hot),
 and the sequencer-order fault with 1564 failed checks on the RTL and the
-gates together.
+gates together. The clean-clone `.ci/run` of the next commit, 3dd3e5d, which
+changed only the documents, took 1039 s on 8 cores (900 s in the macro's
+spec check) and gave the same figures and fault results, and its `make
+release` also ended SIGNOFF PASS on both configurations.
 
 The macro's benches took about 110 minutes of CPU in the release run, one
 thread a run, as read from the times of each run's files: the wakeup bench
