@@ -12,7 +12,8 @@ BENCHES  := ac wakeup stability swing pd pd_from_on iip3 model
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL      := rtl/sequencer.sv
-LAYOUTS  := notch_capbank negr_pair
+TRAP     := notch_capbank negr_pair
+LAYOUTS  := $(TRAP) lna_core
 
 .PHONY: all netlists layout merged layout-png sim crossings pd-sweep montecarlo plots flow model-params test unit signoff release clean
 .DELETE_ON_ERROR:
@@ -34,13 +35,21 @@ build/netlist/%.spice: cells/%.sch scripts/netlist.sh
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl scripts/layout.sh
+build/layout/%.gds: layout/%.tcl scripts/layout.sh scripts/extblock.py
 	scripts/layout.sh $<
+
+# The HBTs are the kit's KLayout PCells, read into Magic unchanged
+HBTS := build/hbt/npn13G2_nx10.gds build/hbt/npn13G2_nx5.gds
+
+$(HBTS) &: scripts/hbt_gds.py
+	python3 scripts/hbt_gds.py 10 5
+
+build/layout/lna_core.gds: $(HBTS)
 
 # The trap as Magic extracts it, with parallel fingers and MIM units merged,
 # for the macro's benches (design notes, "Operating point with the pair
 # extracted")
-merged: $(LAYOUTS:%=build/merged/%.spice)
+merged: $(TRAP:%=build/merged/%.spice)
 
 build/merged/%.spice: build/layout/%.gds build/netlist/%.spice scripts/merge_fingers.py
 	@mkdir -p build/merged
@@ -93,12 +102,17 @@ sim: all
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 JOBS      ?= $(shell nproc)
 
-# Each block's shortest bench at the crossings of the specification's ranges
+# Each block's shortest bench at the crossings of the specification's ranges,
+# the drawn core's own bench with them
 crossings: all
 	@signoff sim benches/crossings.toml ac stability swing pd --corner $(CROSSINGS) --samples 0 \
 	    -j $(JOBS) --out build/crossings > build/crossings.log 2>&1; status=$$?; \
 	grep -E '^(ac|stability|swing|pd) ' build/crossings.log; \
-	cat build/crossings/spec/table.md; exit $$status
+	cat build/crossings/spec/table.md; \
+	signoff sim benches/core_crossings.toml core_gain --corner $(CROSSINGS) --samples 0 \
+	    -j $(JOBS) --out build/core_crossings > build/core_crossings.log 2>&1 || status=1; \
+	grep -E '^core_gain ' build/core_crossings.log; \
+	cat build/core_crossings/spec/table.md; exit $$status
 
 # Power-down current over trim codes at ff_hot, which sets the pd bench's codes
 pd-sweep: all

@@ -31,14 +31,15 @@ Xbias_a  vcc 0 vcc 0 vcc 0 a_bq1_feed a_bq2_feed a_vcc_sw a_iref lna_bias
 Viref_a  a_iref 0 {iref_pair_v}
 Xmixer_a a_rf_out 0 mixer_input
 
-Xr_pad_a    a_pad      a_lb_pad    0  route  length=20
-Xr_in_a     a_lb_core  a_in        0  route  length=10
-Xr_emit_a   a_emit     a_le_emit   0  route  length=10
-Xr_col_a    a_col      a_col_coil  0  route  length=6
-Xr_vcc_sw_a a_vcc_coil a_vcc_sw    0  route  length=10
-Xr_out_a    a_out      a_rf_out    0  route  length=80
-Xr_bq1_a    a_bq1      a_bq1_feed  0  route  length=6
-Xr_bq2_a    a_bq2      a_bq2_feed  0  route  length=17
+Xr_pad_a     a_pad        a_lb_pad     0  route  length={route_pad}
+Xr_in_a      a_lb_core    a_in         0  route  length={route_in}
+Xs_emit_a    a_emit       a_emit_port     strap  length={strap_emit}
+Xr_emit_a    a_emit_port  a_le_emit    0  route  length={route_emit}
+Xr_col_a     a_col        a_col_coil   0  route  length={route_col}
+Xr_vcc_sw_a  a_vcc_coil   a_vcc_sw     0  route  length={route_vcc_sw}
+Xr_out_a     a_out        a_rf_out     0  route  length={route_out}
+Xr_bq1_a     a_bq1        a_bq1_feed   0  route  length={route_bias_q1}
+Xr_bq2_a     a_bq2        a_bq2_feed   0  route  length={route_bias_q2}
 
 * AC short at the cascode node
 Vshort_a a_cas a_short 0
@@ -64,21 +65,23 @@ Xbank    cas_bank x_bank y_bank c6 c5 c4 c3 c2 c1 c0 on vdd vss_bank notch_capba
 Xpair    x_pair y_pair iref t4 t3 t2 t1 t0 negr_en vdd 0 negr_pair
 Xmixer   rf_out 0 mixer_input
 
-Xr_pad     pad       lb_pad    0  route  length=20
-Xr_in      lb_core   in        0  route  length=10
-Xr_emit    emit      le_emit   0  route  length=10
-Xr_col     col       col_coil  0  route  length=6
-Xr_vcc_sw  vcc_coil  vcc_sw    0  route  length=10
-Xr_out     out       rf_out    0  route  length=80
-Xr_bq1     bq1       bq1_feed  0  route  length=6
-Xr_bq2     bq2       bq2_feed  0  route  length=17
-Xr_cas     cas       cas_bank  0  route  length=27
-Xr_x_lead  x_bank    x         0  route  length=31
-Xr_y_lead  y_bank    y         0  route  length=25
-Xr_return  vss_bank  0         ground_route  length=19
-Xr_x_pair  x_pair    x         0  route  length=170
-Xr_y_pair  y_pair    y         0  route  length=120
-Xw_iref    iref      0         wire   length=220
+Xr_pad     pad        lb_pad     0  route  length={route_pad}
+Xr_in      lb_core    in         0  route  length={route_in}
+Xs_emit    emit       emit_port     strap  length={strap_emit}
+Xr_emit    emit_port  le_emit    0  route  length={route_emit}
+Xr_col     col        col_coil   0  route  length={route_col}
+Xr_vcc_sw  vcc_coil   vcc_sw     0  route  length={route_vcc_sw}
+Xr_out     out        rf_out     0  route  length={route_out}
+Xr_bq1     bq1        bq1_feed   0  route  length={route_bias_q1}
+Xr_bq2     bq2        bq2_feed   0  route  length={route_bias_q2}
+Xs_cas     cas        cas_port      strap  length={strap_cas}
+Xr_cas     cas_port   cas_bank   0  route  length={route_cas}
+Xr_x_lead  x_bank     x          0  route  length={route_x_lead}
+Xr_y_lead  y_bank     y          0  route  length={route_y_lead}
+Xr_return  vss_bank   0             strap  length={strap_return}
+Xr_x_pair  x_pair     x          0  route  length={route_x_pair}
+Xr_y_pair  y_pair     y          0  route  length={route_y_pair}
+Xw_iref    iref                  0  wire   length={wire_iref}
 .ends model_node
 
 Xnode_b  b_cas b_col b_pad vcc vdd on on
@@ -109,14 +112,15 @@ Xbias_c  vcc 0 vcc 0 vcc 0 c_bq1_feed c_bq2_feed c_vcc_sw c_iref lna_bias
 Viref_c  c_iref 0 {iref_pair_v}
 Xmixer_c c_rf_out 0 mixer_input
 
-Xr_pad_c    c_pad      c_lb_pad    0  route  length=20
-Xr_in_c     c_lb_core  c_in        0  route  length=10
-Xr_emit_c   c_emit     c_le_emit   0  route  length=10
-Xr_col_c    c_col      c_col_coil  0  route  length=6
-Xr_vcc_sw_c c_vcc_coil c_vcc_sw    0  route  length=10
-Xr_out_c    c_out      c_rf_out    0  route  length=80
-Xr_bq1_c    c_bq1      c_bq1_feed  0  route  length=6
-Xr_bq2_c    c_bq2      c_bq2_feed  0  route  length=17
+Xr_pad_c     c_pad        c_lb_pad     0  route  length={route_pad}
+Xr_in_c      c_lb_core    c_in         0  route  length={route_in}
+Xs_emit_c    c_emit       c_emit_port     strap  length={strap_emit}
+Xr_emit_c    c_emit_port  c_le_emit    0  route  length={route_emit}
+Xr_col_c     c_col        c_col_coil   0  route  length={route_col}
+Xr_vcc_sw_c  c_vcc_coil   c_vcc_sw     0  route  length={route_vcc_sw}
+Xr_out_c     c_out        c_rf_out     0  route  length={route_out}
+Xr_bq1_c     c_bq1        c_bq1_feed   0  route  length={route_bias_q1}
+Xr_bq2_c     c_bq2        c_bq2_feed   0  route  length={route_bias_q2}
 Isink_c  c_col 0 dc 0 ac 1
 
 .control

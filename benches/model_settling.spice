@@ -28,14 +28,15 @@ Xbias_l  vcc 0 vcc 0 l_load l_load_b l_bq1_feed l_bq2_feed l_vcc_sw l_iref lna_b
 Viref_l  l_iref 0 {iref_pair_v}
 Xmixer_l l_rf_out 0 mixer_input
 
-Xr_pad_l    l_pad      l_lb_pad    0  route  length=20
-Xr_in_l     l_lb_core  l_in        0  route  length=10
-Xr_emit_l   l_emit     l_le_emit   0  route  length=10
-Xr_col_l    l_col      l_col_coil  0  route  length=6
-Xr_vcc_sw_l l_vcc_coil l_vcc_sw    0  route  length=10
-Xr_out_l    l_out      l_rf_out    0  route  length=80
-Xr_bq1_l    l_bq1      l_bq1_feed  0  route  length=6
-Xr_bq2_l    l_bq2      l_bq2_feed  0  route  length=17
+Xr_pad_l     l_pad        l_lb_pad     0  route  length={route_pad}
+Xr_in_l      l_lb_core    l_in         0  route  length={route_in}
+Xs_emit_l    l_emit       l_emit_port     strap  length={strap_emit}
+Xr_emit_l    l_emit_port  l_le_emit    0  route  length={route_emit}
+Xr_col_l     l_col        l_col_coil   0  route  length={route_col}
+Xr_vcc_sw_l  l_vcc_coil   l_vcc_sw     0  route  length={route_vcc_sw}
+Xr_out_l     l_out        l_rf_out     0  route  length={route_out}
+Xr_bq1_l     l_bq1        l_bq1_feed   0  route  length={route_bias_q1}
+Xr_bq2_l     l_bq2        l_bq2_feed   0  route  length={route_bias_q2}
 
 * ---------------------------------------------------------------------------
 * Pair with its bank: negr_en at 20 ns with the bias and load up
@@ -59,21 +60,23 @@ XLtrap_p p_x p_y coil l={ltrap}
 Xbank_p  p_cas_bank p_x_bank p_y_bank c6 c5 c4 c3 c2 c1 c0 on vdd p_vss_bank notch_capbank
 Xpair_p  p_x_pair p_y_pair p_iref t4 t3 t2 t1 t0 p_negr p_vdd 0 negr_pair
 
-Xr_pad_p    p_pad      p_lb_pad    0  route  length=20
-Xr_in_p     p_lb_core  p_in        0  route  length=10
-Xr_emit_p   p_emit     p_le_emit   0  route  length=10
-Xr_col_p    p_col      p_col_coil  0  route  length=6
-Xr_vcc_sw_p p_vcc_coil p_vcc_sw    0  route  length=10
-Xr_out_p    p_out      p_rf_out    0  route  length=80
-Xr_bq1_p    p_bq1      p_bq1_feed  0  route  length=6
-Xr_bq2_p    p_bq2      p_bq2_feed  0  route  length=17
-Xr_cas_p    p_cas      p_cas_bank  0  route  length=27
-Xr_x_lead_p p_x_bank   p_x         0  route  length=31
-Xr_y_lead_p p_y_bank   p_y         0  route  length=25
-Xr_return_p p_vss_bank 0           ground_route  length=19
-Xr_x_pair_p p_x_pair   p_x         0  route  length=170
-Xr_y_pair_p p_y_pair   p_y         0  route  length=120
-Xw_iref_p   p_iref     0           wire   length=220
+Xr_pad_p     p_pad        p_lb_pad     0  route  length={route_pad}
+Xr_in_p      p_lb_core    p_in         0  route  length={route_in}
+Xs_emit_p    p_emit       p_emit_port     strap  length={strap_emit}
+Xr_emit_p    p_emit_port  p_le_emit    0  route  length={route_emit}
+Xr_col_p     p_col        p_col_coil   0  route  length={route_col}
+Xr_vcc_sw_p  p_vcc_coil   p_vcc_sw     0  route  length={route_vcc_sw}
+Xr_out_p     p_out        p_rf_out     0  route  length={route_out}
+Xr_bq1_p     p_bq1        p_bq1_feed   0  route  length={route_bias_q1}
+Xr_bq2_p     p_bq2        p_bq2_feed   0  route  length={route_bias_q2}
+Xs_cas_p     p_cas        p_cas_port      strap  length={strap_cas}
+Xr_cas_p     p_cas_port   p_cas_bank   0  route  length={route_cas}
+Xr_x_lead_p  p_x_bank     p_x          0  route  length={route_x_lead}
+Xr_y_lead_p  p_y_bank     p_y          0  route  length={route_y_lead}
+Xr_return_p  p_vss_bank   0               strap  length={strap_return}
+Xr_x_pair_p  p_x_pair     p_x          0  route  length={route_x_pair}
+Xr_y_pair_p  p_y_pair     p_y          0  route  length={route_y_pair}
+Xw_iref_p    p_iref                    0  wire   length={wire_iref}
 
 .control
 set num_threads=1

@@ -1,15 +1,16 @@
-Zanotch stability bench: trap ring after the pair is enabled
+Zanotch stability bench: trap ring after enable, cascode ring after a kick
 * ---------------------------------------------------------------------------
-* stability.sp -- ring at the trimmed code, the code above, bias off
+* stability.sp -- ring after enable, bias off and a cascode kick
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/zanotch.spice
 .include $ROOT/benches/fixture.spice
 .param cap_code=64 tail_code=16
 .param bias_final={vdd_core} negr_start={vdd_core} negr_delay=1n
+.param kick_current=0
 
-* 1 TOhm to ground from each node helps the operating points near the bias
-* and adds no damping that the trap would notice.
-.option rshunt=1e12
+* No rshunt: every case starts biased (design notes, section 1.27), and with
+* 1 TOhm from every node the operating point failed at ff_wcs_cold with the
+* drawn core extracted (section 1.33).
 
 * supplies
 Vcc      vcc 0 {vdd}
@@ -28,6 +29,11 @@ Rbias    bias_drive bias_en 1k
 Rload    load_drive load_en 1k
 Rnegr    negr_drive negr_en 1k
 
+* kick into the cascode node
+* The source names the flattened net xdut.cas, which ngspice joins to the
+* macro's own cascode node, so the macro needs no test port.
+Ikick    0 xdut.cas pulse(0 {kick_current} 2n 1p 1p 10p 1)
+
 * quiet 50 Ohm source
 Vsrc     src 0 dc 0 ac 1
 Rsrc     src rf_in 50
@@ -41,7 +47,7 @@ Xmixer   rf_out 0 mixer_input
 
 .control
 set num_threads=1
-save v(xdut.x) v(xdut.y)
+save v(xdut.x) v(xdut.y) v(xdut.cas)
 alterparam negr_start = 0
 
 * trimmed code
@@ -72,14 +78,41 @@ reset
 tran 10p 700n 0 50p
 let trap = v(xdut.x) - v(xdut.y)
 meas tran ring_off pp trap from=600n to=700n
+set ring_off = "$&ring_off"
+
+* kick, floorplan route and 0.2 nH
+* The pair is on from the operating point, as in the search, so bias and
+* trap have settled when the kick arrives at 2 ns. Q2's base route loses its
+* damper after each reset, because at 64 GHz the damper puts about 30 Ohm in
+* series with 0.2 nH and hides the ring of a base decoupled without Rfeed.
+* The 1 ps largest step resolves rings up to 70 GHz and needs no damper.
+alterparam bias_final = {vdd_core}
+alterparam negr_start = {vdd_core}
+alterparam kick_current = 2m
+reset
+alter r.xdut.xr_bias_q2.rd = 1e12
+tran 1p 7n 0 1p
+meas tran kick_floorplan pp v(xdut.cas) from=6n to=7n
+set kick_floorplan = "$&kick_floorplan"
+
+alterparam zanotch bias_q2_length = 200
+reset
+alter r.xdut.xr_bias_q2.rd = 1e12
+tran 1p 7n 0 1p
+meas tran kick_long pp v(xdut.cas) from=6n to=7n
 
 let ring_trim_mv = 500 * $ring_trim
 let ring_above_mv = 500 * $ring_above
-let ring_bias_off_mv = 500 * ring_off
+let ring_bias_off_mv = 500 * $ring_off
 let ring_mv = max(max(ring_trim_mv, ring_above_mv), ring_bias_off_mv)
+let kick_floorplan_mv = 1000 * $kick_floorplan
+let kick_long_mv = 1000 * kick_long
+let ring_kick_mv = max(kick_floorplan_mv, kick_long_mv)
 echo "ring_trim_mv = $&ring_trim_mv"
 echo "ring_above_mv = $&ring_above_mv"
 echo "ring_bias_off_mv = $&ring_bias_off_mv"
 echo "ring_mv = $&ring_mv"
+echo "note: kick ring $&kick_floorplan_mv mV on the floorplan route, $&kick_long_mv mV on 0.2 nH"
+echo "ring_kick_mv = $&ring_kick_mv"
 .endc
 .end

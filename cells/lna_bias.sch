@@ -104,10 +104,6 @@ C {lab_pin.sym} 1350 620 0 0 {name=l39 sig_type=std_logic lab=bias_q2}
 C {lab_pin.sym} 1350 680 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {20 kOhm bleed, 80 uA,
 ratio to RQ2 sets the drop} 1420 605 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1550 650 0 0 {name=CQ2 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1550 620 0 0 {name=l41 sig_type=std_logic lab=bias_q2}
-C {lab_pin.sym} 1550 680 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {3 pF, AC ground at Q2 base} 1620 605 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 400 0 0 {name=MH l=0.4u w=1600u ng=160 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 370 0 1 {name=l43 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1880 400 0 0 {name=l44 sig_type=std_logic lab=hgate}

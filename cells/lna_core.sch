@@ -37,43 +37,29 @@ T {Nx=10, low rb noise,
 0.6 mA per emitter} 770 605 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 700 400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 720 370 0 1 {name=l9 sig_type=std_logic lab=col}
-C {lab_pin.sym} 680 400 0 0 {name=l10 sig_type=std_logic lab=bias_q2}
+C {lab_pin.sym} 680 400 0 0 {name=l10 sig_type=std_logic lab=base_q2}
 C {lab_pin.sym} 720 430 0 1 {name=l11 sig_type=std_logic lab=cas}
 C {lab_pin.sym} 720 400 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {Nx=5, cascode node
 near 10 Ohm} 770 355 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 400 0 0 {name=Ctank model=cap_cmim w=30.4e-6 l=30.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 400 0 0 {name=Ctank model=cap_cmim w=29.2e-6 l=29.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 370 0 0 {name=l13 sig_type=std_logic lab=col}
 C {lab_pin.sym} 1100 430 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {1.39 pF, tunes 0.6 nH
-load to 5.2 GHz} 1170 355 0 0 0.25 0.25 {}
+T {1.28 pF, tunes 0.6 nH load
+to 5.2 GHz with the drawn wiring} 1170 355 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 650 0 0 {name=Cout model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 620 0 0 {name=l15 sig_type=std_logic lab=col}
 C {lab_pin.sym} 1100 680 0 0 {name=l16 sig_type=std_logic lab=out}
 T {1.9 pF, 0.8 dB loss
 into 200 fF mixer} 1170 605 0 0 0.25 0.25 {}
-T {wire loads, 0.1 fF/um to vss} 1440 280 0 0 0.45 0.45 {}
-C {capa.sym} 1500 400 0 0 {name=Cwire_in m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 370 0 0 {name=l17 sig_type=std_logic lab=in}
+T {Q2 base AC ground} 1440 280 0 0 0.45 0.45 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=Cq2 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 370 0 0 {name=l17 sig_type=std_logic lab=base_q2}
 C {lab_pin.sym} 1500 430 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {5 um} 1570 385 0 0 0.25 0.25 {}
-C {capa.sym} 1750 400 0 0 {name=Cwire_bias_q1 m=1 value=5.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1750 370 0 0 {name=l19 sig_type=std_logic lab=bias_q1}
-C {lab_pin.sym} 1750 430 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {55 um} 1820 385 0 0 0.25 0.25 {}
-C {capa.sym} 2000 400 0 0 {name=Cwire_emit m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 370 0 0 {name=l21 sig_type=std_logic lab=emit}
-C {lab_pin.sym} 2000 430 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {20 um} 2070 385 0 0 0.25 0.25 {}
-C {capa.sym} 2250 400 0 0 {name=Cwire_cas m=1 value=1.2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2250 370 0 0 {name=l23 sig_type=std_logic lab=cas}
-C {lab_pin.sym} 2250 430 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {12 um} 2320 385 0 0 0.25 0.25 {}
-C {capa.sym} 1500 650 0 0 {name=Cwire_col m=1 value=12.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 620 0 0 {name=l25 sig_type=std_logic lab=col}
-C {lab_pin.sym} 1500 680 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {125 um} 1570 635 0 0 0.25 0.25 {}
-C {capa.sym} 1750 650 0 0 {name=Cwire_out m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1750 620 0 0 {name=l27 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1750 680 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {10 um} 1820 635 0 0 0.25 0.25 {}
+T {3 pF beside Q2: all of the base
+decoupling, none at the far end} 1570 355 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1500 650 0 0 {name=Rfeed w=10e-6 l=0.5e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 620 0 0 {name=l19 sig_type=std_logic lab=bias_q2}
+C {lab_pin.sym} 1500 680 0 0 {name=l20 sig_type=std_logic lab=base_q2}
+T {20 Ohm, above sqrt(L/C) of the
+feed route and 3 pF: damps it} 1570 605 0 0 0.25 0.25 {}

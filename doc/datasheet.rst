@@ -27,7 +27,7 @@ of 10 at 5.2 GHz, outside the drawn core.
 ::
 
   vcc --[header]-- vcc_sw --[Lload 0.6 nH]-- Q2 collector --||-- rf_out (mixer: 1 kOhm || 200 fF)
-  rf_in --[LB 3.55 nH]--||-- Q1 base            Q2 base at vcc - 0.04 V
+  rf_in --[LB 3.25 nH]--||-- Q1 base            Q2 base at vcc - 0.04 V
   Q1 emitter --[LE 0.1 nH]-- vss                 cas = Q1 collector = Q2 emitter
                                                    |
                                                   C_a
@@ -376,19 +376,26 @@ same run, so gain_error_db stays small while the model_gain row fails.
 8. Layout
 =========
 
-The trap's two leaf cells are drawn by short Magic Tcl scripts on the kit's
-device generators (``make layout``). The pair's NMOS are one common-centroid
+The amplifier core and the trap's two leaf cells are drawn by short Magic
+Tcl scripts on the kit's device generators (``make layout``), with the
+helpers they share in layout/draw.tcl. In lna_core, Q1 (Nx=10) and Q2
+(Nx=5) are the kit's npn13G2 KLayout PCells, written into build/ by
+scripts/hbt_gds.py and read into Magic unchanged. Q2 sits upside down on
+Q1, so Q1's collector and Q2's emitter share one Metal2 sheet that runs
+about 8 um to the cascode port at the right edge, where the bank abuts.
+Q1's emitter leaves on TopMetal2, 4.9 um wide and 5.6 um long. Cq2 (3 pF)
+lies directly above Q2 with Rfeed (20 Ohm) at its far side, and Ctank sits
+on Cout at the col port, with a grounded strip between them and Cdc. The pair's NMOS are one common-centroid
 row of ABBA halves of 12 fingers with a dummy finger at each end in a
 substrate tap ring, and the PMOS current DAC is an array of 2 um by 1 um
 units with each bit mirrored about the array's centre and a ring of dummy
 units. The bank's 127 unit capacitors form one 16 by 8 common-centroid array
 inside a ring of dummy units, with C_a and C_fix beside it. The rest of the
-macro (the HBT core, the bias, the level shifters and the four coils) is not
-drawn yet.
+macro (the bias, the level shifters and the four coils) is not drawn yet.
 
 The size and wiring of each drawn cell are listed below, from
-``signoff run signoff/trap.toml --release`` in the ``make release`` run of commit 66255be on 2026-12-24, in a clean clone after its ``.ci/run``. Both cells have no DRC error in
-the kit's KLayout deck and match their schematics in LVS.
+``signoff run signoff/trap.toml --release`` in the ``make release`` run of commit 66255be on 2026-12-24, in a clean clone after its ``.ci/run``. Every cell has no DRC error in
+the kit's KLayout deck and matches its schematic in LVS.
 
 .. list-table::
    :header-rows: 1
@@ -408,6 +415,11 @@ the kit's KLayout deck and match their schematics in LVS.
      - 27835 um2
      - 1483.1 fF
      - 71 (parallel fingers merged)
+   * - lna_core
+     - 126.0 x 70.0 um
+     - 8820 um2
+     - 138.6 fF
+     - 8
 
 Each cell also has a row of its own, simulated with that cell extracted and
 its fixture alone at the five corners, as listed below.
@@ -431,11 +443,19 @@ to the bank's own switch nodes.
 
    negr_pair as drawn by layout/negr_pair.tcl (make layout-png).
 
-The macro's benches simulate both cells as Magic extracts them
+.. figure:: layout_lna_core.png
+
+   lna_core as drawn by layout/lna_core.tcl (make layout-png).
+
+The macro's benches simulate the trap's cells as Magic extracts them
 (capacitance only), with parallel fingers and MIM units merged into one
 device each by scripts/merge_fingers.py, because ngspice's operating point
 failed with the pair's 582 separate devices. Every extracted capacitor is
-kept.
+kept. lna_core is simulated as the sign-off extracts it (capacitance only),
+since it has no parallel devices to merge. Its straps' inductance, which no
+extraction here gives, stays in the top level: the cascode strap's 8 um and
+the emitter strap's 6 um inside the cell are series inductors at its ports
+(design notes, section 7.2).
 
 9. Logic views
 ==============
@@ -565,7 +585,7 @@ No row is open and the list of open items (signoff/pending) is empty.
 powerdown_from_on, the project's own row for the power-down current reached
 from on through the sequencer, is met at the five corners at 85 C, at
 0.22 uA at tt and 0.89 uA at ff. What the sign-off does not cover yet is
-named in sections 1 and 8 and in the design notes (section 7): lna_core,
-lna_bias and the level shifters are simulated from their schematics with
-wire loads estimated from a floorplan rather than extracted, and the coils
-are lumped models.
+named in sections 1 and 8 and in the design notes (section 7): lna_bias
+and the level shifters are simulated from their schematics with wire loads
+estimated from a floorplan rather than extracted, the inductance of every
+strap and route is an estimate, and the coils are lumped models.

@@ -60,8 +60,10 @@ was eased for any of them.
      - high
      - omega_T,eff/omega0 of 6 to 8 with little added base-emitter
        capacitance, and the trap as a line of the noise budget.
-     - ac bench nf_db at every corner, and a .noise run at ss_hot with the
-       pair on, recorded in the design notes
+     - ac bench nf_db at every corner, a .noise run at ss_hot with the
+       pair on, recorded in the design notes, and the analog
+       configuration's row core_current_gain: omega_T,eff/omega0 of the
+       drawn, extracted lna_core at least 7 at every corner
    * - R5
      - The rejection budget counted the input match as helping, let a bank
        on x steepen the trap's slope, and left out Q2's emitter resistance.
@@ -309,8 +311,9 @@ below.
 The new parts of the architecture (the power-down-from-on bench, the wire
 loads, the drawn lna_core, the channels and large images, and the CPU budget)
 were read by a reviewer who had no part in them, with runs on the extracted
-trap. Each finding was fixed in the architecture. Items Q1, Q3 and Q4 are
-built in the later work on the drawn core, the channels and large images.
+trap. Each finding was fixed in the architecture. Item Q1 is built in the
+drawn lna_core; items Q3 and Q4 are built in the later work on the channels
+and large images.
 
 .. list-table::
    :header-rows: 1
@@ -328,13 +331,13 @@ built in the later work on the drawn core, the channels and large images.
        capacitors and the route resonated near 21 GHz and the ring grew to
        384 mV.
      - high
-     - All of Q2's base decoupling (at least 3 pF) moves beside Q2 in
-       lna_core, and the feed from lna_bias is made resistive at RF. Until
-       then the floorplan keeps the route short: CQ2 sits on lna_bias's
-       lower edge above Q2, 17 um and 17 pH away.
-     - the stability row at every corner with the route's estimate, and a
-       kick case with the route's inductance in the later work on the drawn
-       core
+     - All of Q2's base decoupling moves beside Q2 in the drawn lna_core:
+       Cq2, 3 pF, with the feed from lna_bias through Rfeed, a 20 Ohm rppd
+       at lna_core's end (design notes, sections 1.29 and 7.2).
+     - the project row stability_kick at every corner: a 2 mA, 10 ps kick
+       into the cascode node, read 4 to 5 ns later with Q2's base route at
+       17 pH and at 0.2 nH, at most 1 mV; the stability row with the drawn
+       core extracted
    * - Q2
      - 30 pH between the cascode node and C_a moved the notch from 3.657 to
        3.618 GHz at code 0 at ss_cold, while 50 fF on the node left it at

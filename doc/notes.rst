@@ -686,6 +686,97 @@ run with a 2 ps largest step to 150 ns showed the pair's voltage decaying
 to 9 nV. model/params_tt.txt was remade (``make model-params``); the copy
 committed before still held cap code 58 from before the trap coil's cut.
 
+1.29 Kick case blind to Q2's base ring
+-------------------------------------
+
+Q2's base decoupling (Cq2, 3 pF) now sits beside Q2 in lna_core and the feed
+from lna_bias passes a 20 Ohm rppd (Rfeed) there. A kick case was added to
+the stability bench: 2 mA for 10 ps into the cascode node through a source
+on the flattened net xdut.cas, with the peak-to-peak of the node 4 to 5 ns
+later read with Q2's base route at its floorplan length and at 0.2 nH. Its
+first version read 0.7 and 0.9 uV at ff_cold on a scratch copy of the old
+arrangement (3 pF at lna_bias's end of the route, no Rfeed), which the design
+review had shown to ring. The route model's damper (200 Ohm across the
+inductance) adds about 30 Ohm in series at 64 GHz, far more loss than a
+strap has, and hid the ring. A cut-down deck with a lossless 0.2 nH route
+oscillated by itself at 64.6 GHz, growing from 0.1 ns and levelling at
+1.4 V peak to peak. The case now opens the damper of Q2's base route only
+(the 1 ps step needs none there), and then reads 1367 mV on the old
+arrangement at 0.2 nH and 0.6 uV on the new one at ff_cold. Opening every
+route's damper made the old arrangement oscillate near 277 GHz, at 3.6 time
+steps a cycle, outside what the case resolves, so the others stay damped.
+
+1.30 Load and input match moved by the drawn core
+-------------------------------------------------
+
+With lna_core simulated extracted, the ac bench at tt gave 28.66 dB of gain
+and -13.99 dB of S11, against 29.61 and -21.18 dB with the estimated wire
+loads. A deck cut from that run, at the same codes (56, 20), swept 4.5 to
+6 GHz: the load's peak had moved from 5.2 to 5.04 GHz, and S11's minimum
+to 4.965 GHz. Extraction gives col 33.3 fF and out, behind Cout, 20.0 fF,
+against 12.5 and 1 fF estimated, and Q1's base (bias_q1) 34.9 fF against
+7.5 fF, most of it Cdc's bottom plate and the Metal4 feed. Ctank was cut
+from 30.4 to 29.2 um a side (1.39 to 1.28 pF); the same deck then put the
+peak at 5.195 GHz (28.8 um: 5.25 GHz, 29.6 um: 5.145 GHz). Moving the 20 fF
+of Cdc's bottom plate from Q1's base to the input node, as swapping Cdc's
+plates would, made S11 worse in that deck (-13.28 against -14.07 dB) and
+cost 0.14 dB of gain, so the plates stay. LB was cut from 3.55 to 3.25 nH,
+which put S11's minimum back at 5.205 GHz (-18.7 dB worst in the band at
+tt, against -17.1 dB at 3.35 nH and -18.6 dB at 3.15 nH). The ac bench then
+gave 30.45 dB at tt, 26.96 dB at ss_hot and 29.73 dB at ff_cold, S11 at
+most -11.43 dB (ss_hot), at cap codes 56, 26 and 103.
+
+1.31 Design rules met in the drawn core
+---------------------------------------
+
+The first cuts of lna_core's layout broke these rules, each mended in
+layout/lna_core.tcl:
+
+* npnG2.c: a substrate tap bridging the two HBTs' rings lacked 0.2 um of
+  pSD around its Activ. Between the rings the taps now join on Metal1 only.
+* M2.e: Metal2 beside Q1's 0.24 um base strips came within 0.24 um of the
+  emitter bar. The strips' Metal2 keeps to the cut's own 0.2 um.
+* M5.f: the vss strip between Cout and Cdc lay under 0.6 um from their
+  Metal5 bottom plates, which are wider than 10 um. It now keeps 0.6 um to
+  both.
+* Magic's cap_cmim generator caps w and l at 30 um; ``wmax 0 lmax 0`` lifts
+  that, since the deck allows 5625 um2 (MIM.g) and Cq2 is 45 um a side.
+* Ctank above Cdc coupled col to the input by 2.9 fF. Ctank moved onto Cout
+  and a grounded strip runs between them, which left 0.02 fF.
+* TM1.b and a col to vss short: the grounded strip's TopMetal1 column rose
+  to 0.5 um above the strip's foot, 0.36 um from the strip's own TopMetal1
+  and under a wider Ctank's top plate (the planted load-tank fault's
+  layout). The column now stops 2.2 um below the strip's foot.
+
+1.32 Planted load-tank fault on the drawn core
+----------------------------------------------
+
+The load-tank fault doubled Ctank in the schematic only. With lna_core
+simulated as drawn, that fails LVS and leaves the simulated tank as it was.
+The patch now draws Ctank twice as wide in the layout script as well
+(58.4 by 29.2 um) and gives the schematic the same size. In a copy with the
+patch, the drawn cells passed DRC and LVS and the ac bench at ss_hot gave
+8.85 dB of gain, against the 18 dB of the gain row.
+
+1.33 Stability bench's operating point at ff_wcs_cold
+-----------------------------------------------------
+
+``make crossings`` with lna_core extracted lost the stability bench at
+ff_wcs_cold: the AC operating point of the first step of the trim search
+failed every gmin and source step and the transient operating point, with
+ngspice naming Q2. A cut-down deck of that operating point alone (cap code
+63, tail code 16, everything biased) reproduced it. It converged without
+the bench's ``rshunt=1e12`` (cas at 0.899 V), and also with rshunt and
+lna_core's schematic in place of its extraction, which differs at DC only
+in the order of its devices (Q2 before Q1) and in a 1e15 Ohm tie on a
+floating net; removing that tie did not help. rshunt was there for the
+bias-off operating point (section 1.8), which the bench no longer solves
+since every case starts biased (section 1.27), so the stability bench
+drops it. The bench then ran at the five corners and the six crossings
+with lna_core extracted, at the same trim codes as the ac bench, with
+ring_mv at most 4.6e-5 mV (ff_hot_low) and ring_kick_mv at most 6.5e-4 mV
+(ss_bcs_hot).
+
 2. Noise contributions at ss_hot
 ================================
 
@@ -1031,17 +1122,18 @@ after.
 7. Floorplan and wire loads
 ===========================
 
-The macro is simulated with the drawn trap extracted (capacitance only) and
-lna_core, lna_bias and the level shifters as schematics. The wire loads of
-the schematics and of the top-level routes are estimated from the floorplan
-below. A route is a strap over ground with 1 pH/um of series inductance and
+The macro is simulated with the drawn trap and the drawn lna_core extracted
+(capacitance only), and lna_bias and the level shifters as schematics. The
+wire loads of those schematics and of the top-level routes are estimated
+from the floorplan below. A route is a strap over ground with 1 pH/um of series inductance and
 0.1 fF/um to vss, whatever its width. Top-level routes are instances of the
 subcircuits in ``spice/route.spice`` beside their nets in
 ``spice/zanotch.spice``, with their length in um. Routes that carry RF or
 lie in the trap's loop get both (``route``, capacitance split to the two
-ends), the bank's ground return gets its inductance only
-(``ground_route``), and slow and static nets get their capacitance only
-(``wire``). Each route's inductance has a series RC damper across it, which
+ends), the bank's ground return and the stretches of routes inside lna_core
+get their inductance only (``strap``), and slow and static nets get their
+capacitance only (``wire``). The lengths are parameters in
+``spice/route.spice``, which the top level and the model's benches share. Each route's inductance has a series RC damper across it, which
 damps the lumped section's own resonance (section 1.25). The model bench's block
 runs carry the same routes.
 
@@ -1050,8 +1142,8 @@ runs carry the same routes.
 
 The table below gives each cell's outline and the position of its lower-left
 corner. Coordinates are in um, with y = 0 on the lower edge of lna_core and
-the bank. The bank abuts lna_core's right edge, where the cascode strap
-leaves, so C_a's bottom plate lies 2 um from lna_core.
+the bank. The bank abuts lna_core's right edge, where the cascode port
+lies, so C_a's bottom plate lies 2 um from lna_core.
 
 .. list-table::
    :header-rows: 1
@@ -1061,9 +1153,10 @@ leaves, so C_a's bottom plate lies 2 um from lna_core.
      - Position
      - Outline from
    * - lna_core
-     - 158.0 by 42.0
-     - (142.0, 0.0)
-     - estimate: one row of Ctank, Cout, Cdc, Cbe, then Q1 with Q2 above it
+     - 126.0 by 70.0
+     - (174.0, 0.0)
+     - drawn: Cout, Cdc, Cbe and Q1 along the lower edge, Q2 above Q1,
+       Ctank above Cout and Cq2 above Q2
    * - notch_capbank
      - 186.0 by 86.2
      - (302.0, 0.0)
@@ -1075,16 +1168,16 @@ leaves, so C_a's bottom plate lies 2 um from lna_core.
        above its lower edge
    * - lna_bias
      - 300.0 by 130.0
-     - (0.0, 44.0)
+     - (0.0, 72.0)
      - estimate: CSW1 and CSW2 (115 um squares) at the left, the header MH,
-       CQ2 (45 um square) on the lower edge above Q2
+       the bias_q2 output on the lower edge above lna_core's bias_q2 port
    * - level_shifter (bias)
      - 16.0 by 12.0
-     - (222.0, 176.0)
+     - (222.0, 204.0)
      - estimate: six devices
    * - level_shifter (load)
      - 16.0 by 12.0
-     - (240.0, 176.0)
+     - (240.0, 204.0)
      - estimate: six devices
 
 The coils are lumped models outside the cells, and the pad is 80 by 80 um at
@@ -1104,7 +1197,7 @@ The coils are lumped models outside the cells, and the pad is 80 by 80 um at
      - (286.0, -2.0), (357.5, -2.0)
    * - Lload
      - collector, vcc_sw
-     - (136.0, 20.0), (132.0, 38.0)
+     - (168.0, 46.0), (164.0, 64.0)
    * - Ltrap
      - x, y
      - (342.0, 100.0), (392.0, 100.0)
@@ -1116,10 +1209,14 @@ The coils are lumped models outside the cells, and the pad is 80 by 80 um at
 ----------
 
 Every top-level route is listed below. Where a route starts at a device
-inside lna_core (cas, emit, bias_q2), its length is counted from the device,
-because a schematic can carry only capacitance and that stretch's
-inductance must still be counted. The rest of such a net's wiring inside the
-cell is a capacitor in the cell's schematic (section 7.3).
+inside lna_core (cas, emit), its length is counted from the device, because
+the extraction gives only capacitance and that stretch's inductance must
+still be counted. Such a route is split at the cell's port: the stretch
+inside the cell is a strap (inductance only, since the extraction holds its
+capacitance) and the rest a route. The cascode strap is 8 um inside the
+cell (Q2's emitter and Q1's collector to the right edge) and 19 um outside,
+and the emitter strap 6 um inside (TopMetal2, 4.9 um wide) and 4 um
+outside, so the trap's loop keeps its 102 pH.
 
 .. list-table::
    :header-rows: 1
@@ -1238,9 +1335,9 @@ cell is a capacitor in the cell's schematic (section 7.3).
      - 0.6
    * - bias_q2
      - bias_q2
-     - Q2's base, CQ2
-     - TopMetal1
-     - 6
+     - Rfeed in lna_core, lna_bias
+     - Metal2
+     - 0.6
      - 17
      - 17
      - 1.7
@@ -1308,23 +1405,27 @@ beside the bank's x and y pins. They are outside the loop, in series with
 the pair's negative resistance, and moved the notch by 5 MHz at ss_cold.
 Their inductance resonates with the pair's capacitance near 16 GHz
 (section 1.25).
-Q2's base route is kept to 17 um by placing CQ2 on lna_bias's lower edge
-directly above Q2 (the design review, item Q1, found a ring with 0.2 nH).
+Q2's base decoupling (Cq2, 3 pF) sits beside Q2 inside lna_core, and the
+route from lna_bias reaches it through Rfeed (20 Ohm), so the route's
+inductance no longer rings with Q2's base (the design review, item Q1; the
+stability bench's kick case also runs it at 0.2 nH, section 1.29).
 
 7.3 Loads inside the cells
 --------------------------
 
 Each net that a route inside an undrawn cell reaches has a capacitor to vss
 in the cell's schematic, named Cwire_NET, with the route's length beside it.
-The table below lists them.
+The table below lists them. lna_core is drawn and simulated extracted, so
+its schematic has none; its extracted wiring is 138.6 fF, of which bias_q1
+(Q1's base) 34.9, col 33.3, base_q2 28.1, emit 23.2, cas 22.8, out 20.0,
+in 10.9 and bias_q2 3.5 fF (``signoff extract`` of the analog
+configuration, each net's capacitance to every other net and vss).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Net, length (um)
-   * - lna_core
-     - in 5, bias_q1 55, emit 20, cas 12, col 125, out 10
    * - lna_bias
      - vbias 60, ndiode 50, nbase 40, nemit 10, pemit 10, bias_q1 20,
        bias_q2 40, vcc_sw 250, hgate 150, load_down 120, pd1 5, pd2 5,
@@ -1332,11 +1433,7 @@ The table below lists them.
    * - level_shifter
      - in 10, in_b 8, out 10, out_b 10
 
-In lna_core, cas covers Q1's collector to Q2's emitter and emit covers Q1's
-emitter to Cbe, since the straps to C_a and LE are top-level routes. col
-runs from Q2's collector past Cout to Ctank at the cell's far end, next to
-Lload. bias_q2 has no capacitor of its own, because its whole wiring is the
-top-level route. bias_on and load_on reach no device in lna_bias.
+bias_on and load_on reach no device in lna_bias.
 
 7.4 Loads left out
 ------------------
@@ -1348,8 +1445,9 @@ The following are not estimated:
   0.2 Ohm in all, small against the trap coil's own series resistance
   (3.0 Ohm at 0.93 nH and Q = 10), and the tail trim takes up what remains.
 * Inductance of the wiring inside the cells that is not a top-level route.
-  The largest is col's 125 um in lna_core, which lies in series with Q2's
-  collector, a current source, and not in the load tank's loop.
+  The largest is col's 118 um of TopMetal2 in lna_core (about 118 pH, 3.9
+  Ohm at 5.2 GHz), which lies in series with Q2's collector, a current
+  source, and not in the load tank's loop.
 * The supply rails (vcc, vdd, vss) and the pair's ground. The rails are a
   grid, and the pair's ground carries only its common-mode current, since
   x and y swing in antiphase.

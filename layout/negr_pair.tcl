@@ -10,14 +10,7 @@ box values 0 0 0 0
 # Drawing helpers
 # ---------------------------------------------------------------------------
 
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc pad {layer x y {half 0.2}} {
     set x [snap $x]
@@ -58,18 +51,9 @@ proc label_port {name layer x1 y1 x2 y2} {
     select clear
 }
 
-# place a kit transistor by its origin, one cell per parameter set
-proc device {name type x y params} {
-    global cells
-    set key "$type $params"
-    if {![info exists cells($key)]} {
-        set full [dict merge [sg13g2::${type}_defaults] {guard 0 viagate 0} $params]
-        set cells($key) [magic::gencell_makecell sg13g2::$type \
-            {*}[sg13g2::${type}_check $full]]
-    }
-    getcell $cells($key) child 0 0 parent [snap $x]um [snap $y]um
-    identify $name
-    select clear
+# place a kit transistor by its origin, with no guard ring and no gate via
+proc transistor {name type x y params} {
+    device $name $type $x $y [dict merge {guard 0 viagate 0} $params]
 }
 
 # ---------------------------------------------------------------------------
@@ -208,7 +192,7 @@ proc logic_row {row type rail top gate_channel sd_channel} {
         set width [expr {$nf * $pitch + 0.3}]
         set x [expr {$cursor + $width / 2.0}]
         set cursor [expr {$cursor + $width + 1.0}]
-        device $name $type $x [expr {$top - $w / 2.0 + 0.095}] \
+        transistor $name $type $x [expr {$top - $w / 2.0 + 0.095}] \
             [list w $w l $l nf $nf botc 0 conn_gates [expr {$nf > 1}]]
 
         # gate up to its track
@@ -293,7 +277,7 @@ for {set row 0} {$row < $dac_rows} {incr row} {
     } else {
         set net vdd
     }
-    device dac_$row sg13_lv_pmos $dac_x $y {w 2 l 1 nf 10 botc 0}
+    transistor dac_$row sg13_lv_pmos $dac_x $y {w 2 l 1 nf 10 botc 0}
 
     # end fingers tied off through contact 0 and contact 10
     foreach k {0 10} f {0 9} {
@@ -366,7 +350,7 @@ set index 0
 foreach {half nf} $halves {
     set width [expr {$nf * $pair_pitch + 0.3}]
     set x [expr {$cursor + $width / 2.0}]
-    device pair_$index sg13_lv_nmos $x $mid_y \
+    transistor pair_$index sg13_lv_nmos $x $mid_y \
         [list w 5 l 0.13 nf $nf viagate [expr {$nf > 1 ? 100 : 0}] conn_gates [expr {$nf > 1}]]
     incr index
     for {set contact 0} {$contact <= $nf} {incr contact} {

@@ -13,19 +13,7 @@ set fix_side 17.2
 # Drawing helpers
 # ---------------------------------------------------------------------------
 
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # vertical or horizontal wire of one width between two points
 proc wire {layer width x1 y1 x2 y2} {
@@ -58,20 +46,6 @@ proc pin {name layer x y index} {
     label $name c $layer
     select area label
     port make $index
-    select clear
-}
-
-# place a kit device by its origin, one generated cell per parameter set
-proc place {name type x y params} {
-    global cells
-    set key "$type $params"
-    if {![info exists cells($key)]} {
-        set full [dict merge [sg13g2::${type}_defaults] $params]
-        set cells($key) [magic::gencell_makecell sg13g2::$type \
-            {*}[sg13g2::${type}_check $full]]
-    }
-    getcell $cells($key) child 0 0 parent [snap $x]um [snap $y]um
-    identify $name
     select clear
 }
 
@@ -129,7 +103,7 @@ set centre_lines {
 
 for {set i 0} {$i < 18} {incr i} {
     for {set j 0} {$j < 10} {incr j} {
-        place C_u_${i}_$j cap_cmim [column_x $i] [row_y $j] \
+        device C_u_${i}_$j cap_cmim [column_x $i] [row_y $j] \
             [concat [list w $unit_side l $unit_side] $cmim]
     }
 }
@@ -220,7 +194,7 @@ set count 0
 foreach {bit nf} $slices {
     set half [expr {$nf * $finger / 2.0 + 0.15}]
     set xo [expr {$x + $half}]
-    place M_sw${bit}_$count sg13_lv_nmos $xo $slice_y \
+    device M_sw${bit}_$count sg13_lv_nmos $xo $slice_y \
         [concat [list w 4 l 0.13 nf $nf] $mos]
     incr count
 
@@ -255,7 +229,7 @@ foreach {bit nf} $slices {
 
 # inverter NMOS at the end of the row
 set inverter_x 50.0
-place M_en_n sg13_lv_nmos $inverter_x $slice_y [concat {w 0.5 l 0.13 nf 1} $mos]
+device M_en_n sg13_lv_nmos $inverter_x $slice_y [concat {w 0.5 l 0.13 nf 1} $mos]
 wire m1 0.2 [expr {$inverter_x + 0.255}] [expr {$slice_y - 3.0}] \
     [expr {$inverter_x + 0.255}] [expr {$slice_y - 0.095}]
 wire m2 0.2 [expr {$inverter_x + 0.255}] [expr {$slice_y - 0.9}] \
@@ -283,7 +257,7 @@ for {set bit 0} {$bit < 7} {incr bit} {
     set drain_x [expr {[column_x 2] - 2.6 + (6 - $bit) * $pitch}]
     set xo [expr {$drain_x + 1.19}]
     set w [lindex $pullup_w $bit]
-    place M_up$bit sg13_lv_pmos $xo $pullup_y [concat [list w $w l 2 nf 1] $mos]
+    device M_up$bit sg13_lv_pmos $xo $pullup_y [concat [list w $w l 2 nf 1] $mos]
 
     # drain up to the bank's bus on Metal4
     stack $drain_x [expr {$pullup_y - 0.095}] 2 4
@@ -303,7 +277,7 @@ for {set bit 0} {$bit < 7} {incr bit} {
     lappend gate_taps($bit) $xo
 }
 
-place M_head sg13_lv_pmos $header_x $pullup_y [concat {w 4 l 0.5 nf 4} $mos]
+device M_head sg13_lv_pmos $header_x $pullup_y [concat {w 4 l 0.5 nf 4} $mos]
 foreach n {0 2 4} {
     set sx [expr {$header_x + ($n - 2) * 0.88}]
     wire m1 0.2 $sx [expr {$pullup_y - 3.1}] $sx [expr {$pullup_y - 0.095}]
@@ -314,7 +288,7 @@ foreach n {1 3} {
     stack $sx [expr {$pullup_y - 4.0}] 1 2
 }
 
-place M_en_p sg13_lv_pmos $inverter_x $pullup_y [concat {w 1 l 0.13 nf 1} $mos]
+device M_en_p sg13_lv_pmos $inverter_x $pullup_y [concat {w 1 l 0.13 nf 1} $mos]
 set source_x [expr {$inverter_x + 0.255}]
 wire m2 0.2 $source_x [expr {$pullup_y - 4.0}] $source_x [expr {$pullup_y - 0.095}]
 stack $source_x [expr {$pullup_y - 4.0}] 1 2
@@ -379,7 +353,7 @@ proc block {name side x_left y_bottom} {
     set index 0
     foreach dx {0 1} {
         foreach dy {0 1} {
-            place ${name}_$index cap_cmim [expr {$x_left + $plate / 2.0 + $dx * $step}] \
+            device ${name}_$index cap_cmim [expr {$x_left + $plate / 2.0 + $dx * $step}] \
                 [expr {$y_bottom + $plate / 2.0 + $dy * $step}] \
                 [concat [list w $side l $side] $cmim]
             incr index

@@ -21,3 +21,6 @@ rcfile=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 for view in mag gds; do
     [ -s "$out/$cell.$view" ] || { echo "layout.sh: no $out/$cell.$view" >&2; tail -n 20 "$out/$cell.log" >&2; exit 1; }
 done
+
+# Magic leaves EXTBlock off its poly resistors
+python3 scripts/extblock.py "$out/$cell.gds" > /dev/null

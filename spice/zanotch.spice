@@ -5,15 +5,19 @@
 .subckt zanotch rf_in rf_out vcc vdd vss bias_en load_en negr_en
 + cap_trim6 cap_trim5 cap_trim4 cap_trim3 cap_trim2 cap_trim1 cap_trim0
 + tail_trim4 tail_trim3 tail_trim2 tail_trim1 tail_trim0
-.param lb=3.55n le=0.1n lload=0.6n ltrap=0.93n
+.param lb=3.25n le=0.1n lload=0.6n ltrap=0.93n
+* Q2's base route, lengthened by the stability bench's kick case
+.param bias_q2_length={route_bias_q2}
 
 * The trap coil is cut from 1 nH by 70 pH for the 102 pH of routes in its
-* loop (Xr_cas, Xr_x_lead, Xr_y_lead, Xr_return). A pH of the coil moves the
+* loop (Xs_cas, Xr_cas, Xr_x_lead, Xr_y_lead, Xr_return). A pH of the coil moves the
 * notch further than a pH of route, because x and y carry the pair's
 * capacitance, so the smaller cut puts the notch back at the old codes
 * (design notes, section 1.24). Route lengths are in um from the floorplan
-* (design notes, section 7), counted from the device where a route starts
-* inside lna_core.
+* (design notes, section 7), set in spice/route.spice. lna_core is simulated
+* extracted, so a route that starts at a device inside it is split at the
+* cell's port: a strap with the inside stretch's inductance only, and a route
+* outside.
 
 * input pad
 * The kit's bondpad subcircuit is empty, so the pad and its wire are an estimate.
@@ -47,27 +51,29 @@ Xshift_load  load_en load_on load_on_b vdd vcc vss level_shifter
 * ---------------------------------------------------------------------------
 
 * signal path
-Xr_pad       rf_in     lb_pad        vss  route        length=20 $ pad to LB
-Xr_in        lb_core   in            vss  route        length=10 $ LB to the DC block
-Xr_emit      emit      le_emit       vss  route        length=10 $ Q1's emitter to LE
-Xr_col       col       col_coil      vss  route        length=6  $ tank to Lload
-Xr_vcc_sw    vcc_coil  vcc_sw        vss  route        length=10 $ Lload to its 40 pF
-Xr_out       out       rf_out        vss  route        length=80 $ output capacitor to the pin
-Xr_bias_q1   bias_q1   bias_q1_feed  vss  route        length=6  $ Q1's base to the ballast
-Xr_bias_q2   bias_q2   bias_q2_feed  vss  route        length=17 $ Q2's base to its 3 pF
+Xr_pad       rf_in     lb_pad        vss  route  length={route_pad}     $ pad to LB
+Xr_in        lb_core   in            vss  route  length={route_in}      $ LB to the DC block
+Xs_emit      emit      emit_port          strap  length={strap_emit}    $ Q1's emitter to the port
+Xr_emit      emit_port le_emit       vss  route  length={route_emit}    $ port to LE
+Xr_col       col       col_coil      vss  route  length={route_col}     $ tank to Lload
+Xr_vcc_sw    vcc_coil  vcc_sw        vss  route  length={route_vcc_sw}  $ Lload to its 40 pF
+Xr_out       out       rf_out        vss  route  length={route_out}     $ output capacitor to the pin
+Xr_bias_q1   bias_q1   bias_q1_feed  vss  route  length={route_bias_q1} $ the ballast to lna_core
+Xr_bias_q2   bias_q2   bias_q2_feed  vss  route  length={bias_q2_length} $ Rfeed to lna_bias
 
 * trap loop
-Xr_cas       cas       cas_bank      vss  route        length=27 $ Q2's emitter to C_a
-Xr_x_lead    x_bank    x             vss  route        length=31 $ C_a to Ltrap
-Xr_y_lead    y_bank    y             vss  route        length=25 $ bank to Ltrap
-Xr_return    vss_bank  vss                ground_route length=19 $ bank to LE's ground end
+Xs_cas       cas       cas_port           strap  length={strap_cas}     $ Q2's emitter to the port
+Xr_cas       cas_port  cas_bank      vss  route  length={route_cas}     $ port to C_a
+Xr_x_lead    x_bank    x             vss  route  length={route_x_lead}  $ C_a to Ltrap
+Xr_y_lead    y_bank    y             vss  route  length={route_y_lead}  $ bank to Ltrap
+Xr_return    vss_bank  vss                strap  length={strap_return}  $ bank to LE's ground end
 
 * pair leads, outside the loop
-Xr_x_pair    x_pair    x             vss  route        length=170
-Xr_y_pair    y_pair    y             vss  route        length=120
+Xr_x_pair    x_pair    x             vss  route  length={route_x_pair}
+Xr_y_pair    y_pair    y             vss  route  length={route_y_pair}
 
 * bias, enables and trim pins
-Xw_iref      iref_pair  vss  wire  length=220
+Xw_iref      iref_pair  vss  wire  length={wire_iref}
 Xw_bias_on   bias_on    vss  wire  length=20
 Xw_bias_on_b bias_on_b  vss  wire  length=20
 Xw_load_on   load_on    vss  wire  length=20

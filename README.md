@@ -26,7 +26,7 @@ outside the drawn core.
   vcc --[header, slow gate]-- vcc_sw --[Lload 0.6 nH]-- Q2 col --||-- rf_out (mixer: 1 kOhm || 200 fF)
                                  |                        |
                            pull-down in PD        Q2 base = vcc - 0.04 V
-  rf_in --[LB 3.55 nH]--||-- Q1 base                      |
+  rf_in --[LB 3.25 nH]--||-- Q1 base                      |
    pad, ESD      ballast from mirror         cas = Q1 col = Q2 emitter
   Q1 emitter --[LE 0.1 nH]-- vss                          |
                                                          C_a
@@ -126,8 +126,8 @@ off. `make plots` also needs matplotlib.
 
 ```
 make sim           # every transistor bench and the model bench at tt, then the table of results
-make layout        # both drawn cells into build/layout/ (CELL.mag, CELL.gds)
-make merged        # the drawn cells' extracted netlists as the benches simulate them
+make layout        # the three drawn cells into build/layout/ (CELL.mag, CELL.gds)
+make merged        # the trap cells' extracted netlists as the benches simulate them
 make model-params  # model/params_tt.txt from the model bench at tt
 make flow          # the sequencer through the stock OpenROAD flow into build/flow
 make plots         # the datasheet's curves into doc/
@@ -153,14 +153,17 @@ d_cosim, as the wakeup bench does, keeps the synthesised sequencer idle
 beside it on the same pins, and averages the current 2 to 3 us after
 bias_en falls (design notes, section 1.13).
 
-The undrawn cells and the top level carry wire loads estimated from a
-floorplan of the macro (design notes, section 7). Each top-level route is a
-subcircuit of `spice/route.spice` beside its net in `spice/zanotch.spice`,
-with its length: a strap over ground of 1 pH/um in series and 0.1 fF/um to
-vss, with a series RC across its inductance that damps the lumped section's
-own resonance and is open at DC. Nets that a route reaches inside lna_core,
-lna_bias and level_shifter have a capacitor in the cell's schematic with the
-route's length beside it. The trap coil is cut to 0.93 nH for the 102 pH of
+The drawn cells (lna_core, notch_capbank, negr_pair) are simulated as
+extracted. The undrawn cells and the top level carry wire loads estimated
+from a floorplan of the macro (design notes, section 7). Each top-level
+route is a subcircuit of `spice/route.spice` beside its net in
+`spice/zanotch.spice`, with its length: a strap over ground of 1 pH/um in
+series and 0.1 fF/um to vss, with a series RC across its inductance that
+damps the lumped section's own resonance and is open at DC. The cascode and
+emitter straps inside lna_core keep their inductance as series inductors
+at the cell's ports, since the extraction gives capacitance only. Nets that
+a route reaches inside lna_bias and level_shifter have a capacitor in the
+cell's schematic with the route's length beside it. The trap coil is cut to 0.93 nH for the 102 pH of
 route in the trap's loop, and the 5.2 GHz channel trims at cap codes 26 to
 104, at least 23 codes from either end of the bank.
 
@@ -174,19 +177,20 @@ synthesised netlist at gate level in Icarus with the kit's cell models
 flow bench (`flow/run_flow.py`) routes the sequencer through the stock
 OpenROAD flow and reads the router's violations and the slack at the slow
 and fast corners from the flow's own reports. `signoff/trap.toml` holds
-the two drawn cells to zero DRC errors, an LVS match and a row on each cell
-alone.
+the three drawn cells to zero DRC errors, an LVS match and a row on each
+cell alone.
 
 Four faults are planted as patches in `tests/faults/`, as five [[fault]]
 entries: the pair wired diode-connected (fails image_rejection), the
-load tank's capacitor doubled (fails gain, and the model's own gain in the
-project row model_gain), the pair's cross-coupling swapped in its layout
+load tank's capacitor doubled in schematic and layout (fails gain, and the
+model's own gain in the project row model_gain), the pair's cross-coupling swapped in its layout
 script (fails LVS) and the sequencer enabling the pair with the bias (fails
 logic_bench).
 
 Records too long for CI are make targets, and the design notes keep their
 results, failures too. `make crossings` runs the ac, stability, swing and pd
-benches at six crossings of the specification's ranges, `make montecarlo`
+benches and the drawn core's core_gain bench at six crossings of the
+specification's ranges, `make montecarlo`
 runs the ac bench with 100 fixed-seed mismatch samples at tt and ff_cold,
 and `make pd-sweep` runs the pd bench over a grid of trim codes at ff_hot.
 
