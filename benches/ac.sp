@@ -4,6 +4,7 @@ Zanotch ac bench: trim search, gain, image rejection, S11 and noise
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/zanotch.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/bias_guess.spice
 .param cap_code=64 tail_code=16
 
 * supplies

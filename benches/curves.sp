@@ -4,6 +4,7 @@ Zanotch curves bench: gain, S11, noise figure and rejection against cap code
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/zanotch.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/bias_guess.spice
 .param cap_code=64 tail_code=16
 
 * supplies

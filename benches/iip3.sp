@@ -4,6 +4,7 @@ Zanotch iip3 bench: two tones at 5.20 and 5.22 GHz
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/zanotch.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/bias_guess.spice
 .param cap_code=64 tail_code=16
 
 * supplies

@@ -11,6 +11,12 @@ Zanotch pd bench: power-down current with the clock running
 * 1 TOhm from every node to ground (about 1 pA a node) gives it a solution.
 .option rshunt=1e12
 
+* With lna_core extracted it failed again at ss_cold and ss_hot until the
+* amplifier's nodes were given their power-down value, 0 V, as a starting
+* guess (design notes, section 1.34).
+.nodeset v(xdut.cas)=0 v(xdut.col)=0 v(xdut.emit)=0 v(xdut.bias_q1)=0 v(xdut.bias_q2)=0
++ v(xdut.xcore.base_q2)=0
+
 * supplies
 Vcc      vcc 0 {vdd}
 Vdd      vdd 0 {vdd_core}

@@ -4,6 +4,7 @@ Zanotch stability bench: trap ring after enable, cascode ring after a kick
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/zanotch.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/bias_guess.spice
 .param cap_code=64 tail_code=16
 .param bias_final={vdd_core} negr_start={vdd_core} negr_delay=1n
 .param kick_current=0

@@ -777,6 +777,37 @@ with lna_core extracted, at the same trim codes as the ac bench, with
 ring_mv at most 4.6e-5 mV (ff_hot_low) and ring_kick_mv at most 6.5e-4 mV
 (ss_bcs_hot).
 
+1.34 Operating points lost with the core extracted
+--------------------------------------------------
+
+The first clean-clone ``.ci/run`` with lna_core extracted (commit 513f18c)
+lost operating points in four places: the ac and stability benches at tt
+mismatch sample 2, the pd bench at ss_cold and ss_hot, and the ac bench of
+the diode-connected-pair fault at tt, which left that fault uncaught. Each
+failed every gmin and source step and the transient operating point, with
+ngspice naming Q2 and reporting that VBIC's temperature limiting received
+NaN: an early Newton step had sent Q2's self-heating node to NaN. Cut-down
+decks of each failing operating point reproduced them; the ac sample failed
+only at four of the 32 tail steps of its search, after earlier steps had
+converged. In each, listing Q1 before Q2 in the extracted netlist (the
+schematic's order) made it converge, so the extraction changed nothing at
+DC but the order in which ngspice meets the devices.
+
+Options tried on the cut-down decks: itl1=500 (500 DC iterations in place
+of 100) cured the ac and stability samples but not the fault's deck or pd;
+rshunt=1e12 cured the fault's deck but had broken the stability bench at
+ff_wcs_cold (section 1.33); gmin=1e-11 cured the fault's deck but moves
+every figure slightly; gminsteps and srcsteps of 100 did not help. A
+starting guess did: the cascode node at 0.9 V and Q2's collector and base
+at 1.75 V cured the fault's deck, the ac sample and the stability deck at
+ff_wcs_cold even with rshunt, each converging to the same point as without
+it. The biased benches (ac, stability, iip3, curves) now include that
+guess, benches/bias_guess.spice, and the sign-off adds itl1=500 to every
+deck. The pd bench, whose operating point is powered down, instead starts
+the same nodes at 0 V, which cured its cut-down deck at ss_cold; it then ran
+at the five corners (0.044 to 0.877 uA). With both, the fault's ac bench
+at tt gave 23.3 dB of rejection in a copy with the fault.
+
 2. Noise contributions at ss_hot
 ================================
 
