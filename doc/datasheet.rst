@@ -134,18 +134,19 @@ npn13G2 devices the HBT corner.
 4. Electrical characteristics
 =============================
 
-Every row of the specification, and the project's own rows, is listed
-below with its limit, its typical figure, its worst figure and where that
-was met, from the ``make release`` run of commit 66255be on 2026-12-24, in a clean clone after its ``.ci/run``. The Netlist column is the sign-off's own
-label. "schematic" marks the transistor rows, simulated with the trap's two
-drawn cells as extracted (section 8) and the cells that are not drawn yet
-(lna_core, lna_bias, level_shifter) from their schematics, with wire loads
-estimated from a floorplan of the macro, series inductance included, on
-their nets and on the routes between the cells. model_agreement
-and model_gain are figures of the behavioural model (section 7) on block
-runs of that same netlist, and "configured" marks the logic and flow rows
-(section 9), which no process corner bears on. Every row is met and none
-is open (section 10). Stretch rows gate nothing.
+Every row of the specification, and the project's own rows, is listed below
+with its limit, its typical figure, its worst figure and where that was met,
+from the clean-clone ``.ci/run`` of commit 94faf9f on 2026-12-24. The
+Netlist column is the sign-off's own label. "schematic" marks the transistor
+rows, simulated with the three drawn cells (lna_core, notch_capbank,
+negr_pair) as extracted (section 8) and the cells that are not drawn yet
+(lna_bias, level_shifter) from their schematics, with wire loads estimated
+from a floorplan of the macro, series inductance included, on their nets and
+on the routes between the cells. model_agreement and model_gain are figures
+of the behavioural model (section 7) on block runs of that same netlist, and
+"configured" marks the logic and flow rows (section 9), which no process
+corner bears on. Every row is met and none is open (section 10). Stretch
+rows gate nothing.
 
 .. include:: results_zanotch.rst
 
@@ -164,21 +165,21 @@ at tt and at the corners of lowest gain (ss_hot) and lowest rejection
 
 .. figure:: plot_gain_s11.png
 
-   Gain and S11 from 3 to 6 GHz (make plots, 2026-12-24, commit 1de740a).
+   Gain and S11 from 3 to 6 GHz (make plots, 2026-12-24, commit 94faf9f).
 
 .. figure:: plot_nf.png
 
-   Noise figure from 5.0 to 5.4 GHz (make plots, 2026-12-24, commit 1de740a).
+   Noise figure from 5.0 to 5.4 GHz (make plots, 2026-12-24, commit 94faf9f).
 
 .. figure:: plot_rejection_codes.png
 
    Image rejection against cap_trim, 12 codes either side of each corner's
-   trimmed code at its trimmed tail code (make plots, 2026-12-24, commit 1de740a).
+   trimmed code at its trimmed tail code (make plots, 2026-12-24, commit 94faf9f).
 
 .. figure:: plot_wakeup.png
 
    Wake-up at tt: the enables and the wanted over image output ratio in
-   10 ns windows (make plots, 2026-12-24, commit 1de740a).
+   10 ns windows (make plots, 2026-12-24, commit 94faf9f).
 
 5. Power states and sequencing
 ==============================
@@ -256,8 +257,8 @@ The notch is trimmed once for each part with the amplifier on and a tone at
 
 This is the search that every bench runs in its own deck. At the five
 corners it settles at the codes below, from the ac bench's runs on the
-extracted trap with the wire loads, at least 23 codes from either end of
-the bank.
+drawn cells extracted with the wire loads, at least 23 codes from either
+end of the bank.
 
 The trim codes found at each corner are listed below, from the ac bench in
 the same run.
@@ -276,7 +277,7 @@ the same run.
      - 25
    * - ss_hot
      - 26
-     - 28
+     - 29
    * - ff_cold
      - 103
      - 14
@@ -318,10 +319,11 @@ and the model warns when bias_en rises with other codes on its trim pins.
 
 The model bench also runs the whole circuit's AC gain at 5.2 GHz at the same
 codes, in a separate simulation, and prints the difference as gain_error_db.
-Its figures at each corner are listed below, from the ``make release`` run of commit 66255be on 2026-12-24, in a clean clone after its ``.ci/run``.
-wakeup_us is the model's time from enable to within 1 dB of its final gain.
-The block runs carry the same route estimates as the macro, and the pair's
-time constant is taken with the trap in place.
+Its figures at each corner are listed below, from the clean-clone
+``.ci/run`` of commit 94faf9f on 2026-12-24. wakeup_us is the model's time
+from enable to within 1 dB of its final gain. The block runs carry the same
+route estimates as the macro, and the pair's time constant is taken with the
+trap in place.
 
 .. list-table::
    :header-rows: 1
@@ -334,43 +336,43 @@ time constant is taken with the trap in place.
      - Load supply tau
      - Pair tau
    * - tt
-     - 29.46
-     - 0.15
-     - 54.76
+     - 30.34
+     - 0.11
+     - 55.98
      - 0.362
      - 34.6 ns
      - 9.0 ns
    * - ss_cold
-     - 26.18
-     - 0.02
-     - 51.76
+     - 28.51
+     - 0.06
+     - 54.51
      - 0.367
      - 43.1 ns
      - 14.7 ns
    * - ss_hot
-     - 24.76
-     - 0.11
-     - 54.23
-     - 0.367
-     - 40.0 ns
-     - 12.3 ns
+     - 27.12
+     - 0.16
+     - 55.99
+     - 0.368
+     - 40.1 ns
+     - 12.5 ns
    * - ff_cold
-     - 30.14
-     - 0.25
-     - 50.85
+     - 29.46
+     - 0.27
+     - 50.41
      - 0.263
-     - 29.8 ns
+     - 29.9 ns
      - 6.9 ns
    * - ff_hot
-     - 29.49
+     - 28.76
      - 0.23
-     - 52.20
+     - 51.73
      - 0.271
      - 28.2 ns
      - 6.4 ns
 
 With the load tank's capacitor doubled (the planted fault of section 10),
-the model's gain at tt falls to 12.5 dB and the circuit's to 12.7 dB in the
+the model's gain at tt falls to 14.1 dB and the circuit's to 14.1 dB in the
 same run, so gain_error_db stays small while the model_gain row fails.
 
 8. Layout
@@ -393,9 +395,10 @@ units. The bank's 127 unit capacitors form one 16 by 8 common-centroid array
 inside a ring of dummy units, with C_a and C_fix beside it. The rest of the
 macro (the bias, the level shifters and the four coils) is not drawn yet.
 
-The size and wiring of each drawn cell are listed below, from
-``signoff run signoff/trap.toml --release`` in the ``make release`` run of commit 66255be on 2026-12-24, in a clean clone after its ``.ci/run``. Every cell has no DRC error in
-the kit's KLayout deck and matches its schematic in LVS.
+The size and wiring of each drawn cell are listed below, from ``signoff run
+signoff/trap.toml`` in the clean-clone ``.ci/run`` of commit 94faf9f on
+2026-12-24. Every cell has no DRC error in the kit's KLayout deck and
+matches its schematic in LVS.
 
 .. list-table::
    :header-rows: 1
@@ -516,8 +519,8 @@ the clock gate back to stay_awake's clock pin, so the path from stay_awake
 into the clock stop and the clock gate's enable is not timed by the flow.
 It has most of a period for setup, and hold is met because stay_awake's
 clock arrives after the gate's, by reasoning rather than by timing.
-The flow's figures are listed below, from the ``make release`` run of commit 66255be on 2026-12-24, in a clean clone after its ``.ci/run``. Both slacks are hold
-slacks; the setup slack is above 18 ns at both corners.
+The flow's figures are listed below, from the clean-clone ``.ci/run`` of commit 94faf9f on 2026-12-24. Both
+slacks are hold slacks; the setup slack is above 18 ns at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -545,19 +548,18 @@ by ``signoff run signoff/trap.toml``. ``.ci/run`` runs both from a clean
 clone, and ``make release`` runs both again with ``--release``, which bars
 any open item.
 
-The clean-clone ``.ci/run`` of commit 66255be on 2026-12-24 took 1235 s on
-8 cores, of which the macro's spec check took 1044 s and its fault runs
-92 s, and ended SIGNOFF PASS on both configurations. ``make release`` in
-the same clone then ended SIGNOFF PASS on both, with 912 s in the macro's
-spec check, and its figures are the ones quoted here. The clean-clone
-``.ci/run`` of commit 3dd3e5d, which changed only the documents, took 1039 s
-on 8 cores with the same figures, and its ``make release`` also ended
-SIGNOFF PASS on both configurations. The macro's benches
-take about 110 minutes of CPU, one thread a run, so a machine with 2 cores
-is expected to need about 55 minutes for the spec check.
+The clean-clone ``.ci/run`` of commit 94faf9f on 2026-12-24 took 1200 s on
+8 cores, of which the macro's spec check took 1016 s and its fault runs
+114 s, and ended SIGNOFF PASS on both configurations; its figures are the
+ones quoted here. It is the first run with lna_core drawn and simulated
+extracted, and the sign-off's notes list only lna_bias, the level shifters
+and the kit's buffer cells as simulated from their netlists. The macro's
+benches take about 125 minutes of CPU, one thread a run, so a machine with
+2 cores is expected to need about 63 minutes for the spec check.
+``make release`` was not run on this commit.
 
 Four faults are planted as patches and each must be caught. The table
-below gives what caught each in the ``make release`` run of commit 66255be.
+below gives what caught each in that run.
 
 .. list-table::
    :header-rows: 1
@@ -567,13 +569,13 @@ below gives what caught each in the ``make release`` run of commit 66255be.
      - Figure under the fault
    * - the pair wired diode-connected, in schematic and layout
      - image_rejection
-     - 17.8 dB at ff_cold
-   * - the load tank's capacitor doubled
+     - 17.3 dB at ff_cold
+   * - the load tank's capacitor doubled, in schematic and layout
      - gain
-     - 9.0 dB at ss_hot
-   * - the load tank's capacitor doubled
+     - 10.3 dB at ss_hot
+   * - the load tank's capacitor doubled, in schematic and layout
      - model_gain
-     - 9.1 dB at ss_hot
+     - 10.5 dB at ss_hot
    * - the pair's cross-coupling swapped in its layout script
      - LVS of negr_pair
      - devices wired differently

@@ -756,7 +756,9 @@ simulated as drawn, that fails LVS and leaves the simulated tank as it was.
 The patch now draws Ctank twice as wide in the layout script as well
 (58.4 by 29.2 um) and gives the schematic the same size. In a copy with the
 patch, the drawn cells passed DRC and LVS and the ac bench at ss_hot gave
-8.85 dB of gain, against the 18 dB of the gain row.
+8.85 dB of gain (LB still at 3.55 nH, before section 1.30), against the
+18 dB of the gain row. The sign-off of commit 94faf9f caught it at 10.3 dB
+(gain) and 10.5 dB (model_gain), both at ss_hot.
 
 1.33 Stability bench's operating point at ff_wcs_cold
 -----------------------------------------------------
@@ -951,21 +953,25 @@ are now counted back from the last sample.
 4. Crossing corners
 ===================
 
-The shortest bench of each block (ac, stability, swing and pd) was run once
-outside CI at six crossings of the specification's ranges by
-``make crossings``, which takes the crossings from its own configuration
-(slow and cold at high supply, fast and hot at low supply, and slow MOS
-against bcs passives and HBT, fast MOS against wcs, each cold and hot). The
-pd bench runs at 85 C at every crossing, as its row does. The table below
-gives the figures with the wire loads of section 7, from ``make crossings``
-on 2026-12-24 at commit 1de740a, with the stability bench rerun alone at
-the crossings after the change of section 1.27. Every figure meets its row,
-and the cap codes lie 24 or more from either end of the bank. The first
-``make crossings`` with the wire loads, with a plain resistor across each
-route's inductance, lost the pd bench's operating point at the three ss
-crossings (section 1.25), and the run at commit 1de740a lost the
-stability bench's bias-off case at ss_bcs_hot (section 1.27). The power-down
-from on bench was not run at the crossings.
+The shortest bench of each block (ac, stability, swing and pd, and
+core_gain for the drawn lna_core) was run once outside CI at six crossings
+of the specification's ranges by ``make crossings``, which takes the
+crossings from benches/crossing_corners.toml (slow and cold at high supply,
+fast and hot at low supply, and slow MOS against bcs passives and HBT, fast
+MOS against wcs, each cold and hot). The pd bench runs at 85 C at every
+crossing, as its row does. The table below gives the figures with
+lna_core, notch_capbank and negr_pair extracted and the wire loads of
+section 7, from ``make crossings`` in the clean clone of commit 94faf9f on
+2026-12-24, after its ``.ci/run``. Every figure meets its row, core_gain's
+current gain is at least 7.82 against 7, and the cap codes lie 26 or more
+from either end of the bank. The first ``make crossings`` with lna_core
+extracted, on the working tree before that commit, lost the stability
+bench at ff_wcs_cold (section 1.33). The first ``make crossings`` with the
+wire loads, with a plain resistor across each route's inductance, lost the
+pd bench's operating point at the three ss crossings (section 1.25), and
+the run at commit 1de740a lost the stability bench's bias-off case at
+ss_bcs_hot (section 1.27). The power-down from on bench was not run at the
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -977,62 +983,80 @@ from on bench was not run at the crossings.
      - s11_db
      - nf_db
      - ring_mv
+     - ring_kick_mv
      - vce_max_v
      - pd current_ua
+     - core current_gain
    * - ss_cold_high: ss, wcs, wcs, -40 C, 1.89 V, 1.26 V
      - 26, 20
-     - 26.4
-     - 50.4
-     - -15.1
-     - 1.86
+     - 28.7
+     - 53.2
+     - -14.6
+     - 1.87
      - 1.4e-6
-     - 1.223
+     - 3.8e-4
+     - 1.224
      - 0.048
+     - 9.63
    * - ff_hot_low: ff, bcs, bcs, 85 C, 1.71 V, 1.14 V
-     - 103, 19
-     - 29.6
-     - 54.6
-     - -19.3
-     - 2.24
+     - 103, 20
+     - 28.8
+     - 54.3
+     - -17.5
+     - 2.22
      - 4.6e-5
-     - 1.188
+     - 4.4e-4
+     - 1.181
      - 0.82
+     - 10.91
    * - ss_bcs_cold: ss, bcs, bcs, -40 C, 1.71 V, 1.14 V
      - 103, 19
-     - 30.4
-     - 52.1
-     - -15.9
-     - 1.44
-     - 7.9e-7
-     - 1.359
+     - 29.6
+     - 51.6
+     - -17.7
+     - 1.40
+     - 7.8e-7
+     - 5.5e-4
+     - 1.352
      - 0.044
+     - 14.37
    * - ss_bcs_hot: ss, bcs, bcs, 85 C, 1.71 V, 1.14 V
      - 103, 21
-     - 29.7
-     - 55.4
-     - -19.4
-     - 2.24
-     - 4.3e-5
-     - 1.185
+     - 28.9
+     - 54.9
+     - -17.5
+     - 2.21
+     - 4.2e-5
+     - 6.5e-4
+     - 1.176
      - 0.044
+     - 10.91
    * - ff_wcs_cold: ff, wcs, wcs, -40 C, 1.89 V, 1.26 V
      - 27, 19
-     - 26.3
-     - 50.6
-     - -15.2
-     - 1.86
-     - 1.3e-5
-     - 1.235
+     - 28.6
+     - 53.2
+     - -14.6
+     - 1.87
+     - 1.1e-5
+     - 4.0e-4
+     - 1.236
      - 0.88
+     - 9.63
    * - ff_wcs_hot: ff, wcs, wcs, 85 C, 1.89 V, 1.26 V
      - 27, 23
-     - 24.9
-     - 52.5
-     - -13.1
-     - 2.95
+     - 27.2
+     - 55.3
+     - -12.4
+     - 2.97
      - 3.4e-5
+     - 2.4e-4
      - 1.264
      - 0.88
+     - 7.82
+
+At commit 1de740a, before lna_core was drawn, the same crossings gave gain
+from 24.9 to 30.4 dB, rejection from 50.4 to 55.4 dB, S11 at most -13.1 dB
+and vce_max_v up to 1.359 V, at the same cap codes within one code.
 
 Before the wire loads, on the extracted trap with C_fix at 17.2 um
 (``make crossings`` on 2026-12-23, commit 60902d3), every figure met its row
@@ -1102,10 +1126,10 @@ gives the worst sample of each figure.
 ============
 
 The time of one run of each of the three longest benches is listed below
-for each corner, from the ``make release`` run of commit 66255be on
-2026-12-24 in a clean clone, read from the times of each run's files. Every
-run used one thread and the runs shared the 8 cores, eight at a time. The
-pd_from_on bench runs at 85 C, and the wakeup bench to 0.8 us (section 3).
+for each corner, from the clean-clone ``.ci/run`` of commit 94faf9f on
+2026-12-24, read from the times of each run's files. Every run used one
+thread and the runs shared the 8 cores, eight at a time. The pd_from_on
+bench runs at 85 C, and the wakeup bench to 0.8 us (section 3).
 
 .. list-table::
    :header-rows: 1
@@ -1115,34 +1139,36 @@ pd_from_on bench runs at 85 C, and the wakeup bench to 0.8 us (section 3).
      - swing
      - pd_from_on
    * - tt
-     - 7.6 min
-     - 4.2 min
+     - 7.7 min
+     - 4.6 min
      - 2.8 min
    * - ss_cold
-     - 7.7 min
-     - 4.5 min
-     - 2.8 min
+     - 7.5 min
+     - 5.0 min
+     - 2.9 min
    * - ss_hot
-     - 7.3 min
-     - 4.0 min
-     - 2.8 min
+     - 7.5 min
+     - 4.4 min
+     - 2.9 min
    * - ff_cold
-     - 8.1 min
-     - 4.8 min
-     - 3.0 min
+     - 7.8 min
+     - 5.1 min
+     - 2.9 min
    * - ff_hot
-     - 7.6 min
-     - 4.9 min
-     - 3.0 min
+     - 7.7 min
+     - 4.8 min
+     - 2.8 min
 
-The macro's benches took 109 minutes in all: wakeup 38, swing 22,
-stability 19 (five corners and ten samples at 1.2 to 1.4 minutes each),
-pd_from_on 14, ac 5.5 (fifteen runs), pd 3.1, model 2.2, iip3 1.7, logic
-1.4 and flow 1.0. The spec check took 912 s on 8 cores in that run and
-1044 s in the ``.ci/run`` before it.
+The macro's benches took 125 minutes in all: wakeup 38, stability 29 (five
+corners and ten samples at 1.9 to 2.0 minutes each, with the kick case),
+swing 24, pd_from_on 14, ac 8.4 (fifteen runs), model 3.3, pd 3.0, iip3
+1.8, logic 1.5 and flow 1.0. The spec check took 1016 s on 8 cores in that
+run. Before lna_core was drawn (the ``make release`` run of commit 66255be)
+the benches took 109 minutes; the stability bench's kick case added most
+of the difference.
 
 The wakeup runs read wakeup_us 0.38, 0.39, 0.39, 0.21 and 0.21 us and
-rejection_at_ready_db 44.58, 42.40, 44.26, 41.13 and 43.07 dB at tt, ss_cold,
+rejection_at_ready_db 45.61, 44.83, 48.94, 40.42 and 42.22 dB at tt, ss_cold,
 ss_hot, ff_cold and ff_hot, with ready_us 0.462 us at each. At tt the pair
 now raises the gain at 5.2 GHz by 1.09 dB (the model's share with the pair
 on against off), so the gain comes within 1 dB of its final figure only
