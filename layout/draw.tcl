@@ -31,3 +31,13 @@ proc device {name type x y params} {
     identify $name
     select clear
 }
+
+# a port labelled on its own metal rectangle, in the top cell; with no index,
+# Magic numbers it after the ports before it
+proc label_port {name layer x1 y1 x2 y2 {index {}}} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make {*}$index
+    select clear
+}

@@ -41,14 +41,6 @@ proc stack {x y from to} {
     }
 }
 
-proc label_port {name index layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
 # the HBTs come from the kit's KLayout PCell, kept exactly as written
 proc hbt {name emitters orientation x y} {
     global cells
@@ -281,14 +273,14 @@ cut 5 [expr {$shield_x - 0.5}] 0.4 [expr {$shield_x + 0.5}] [expr {$strip_low - 
 # ---------------------------------------------------------------------------
 
 set cdc_plate_x [expr {$cdc_x - 6.0}]
-label_port in      1 m6 $cdc_plate_x 0 [expr {$cdc_plate_x + 12.0}] 1.0
-label_port emit    2 m7 $emit_x1 0 $emit_x2 1.0
-label_port cas     3 m5 [expr {$right - 1.0}] $cas_low $right $cas_top
-label_port col     4 m7 0 $run_low 2.0 $run_high
-label_port out     5 m5 8.0 0 12.0 0.6
-label_port bias_q1 6 m4 [expr {$feed_x - 0.25}] [expr {$top - 0.5}] [expr {$feed_x + 0.25}] $top
-label_port bias_q2 7 m2 [expr {$rfeed_x - 0.3}] [expr {$top - 0.5}] [expr {$rfeed_x + 0.3}] $top
-label_port vss     8 m5 [expr {$right - 10.0}] 0 [expr {$right - 1.0}] 1.2
+label_port in      m6 $cdc_plate_x 0 [expr {$cdc_plate_x + 12.0}] 1.0 1
+label_port emit    m7 $emit_x1 0 $emit_x2 1.0 2
+label_port cas     m5 [expr {$right - 1.0}] $cas_low $right $cas_top 3
+label_port col     m7 0 $run_low 2.0 $run_high 4
+label_port out     m5 8.0 0 12.0 0.6 5
+label_port bias_q1 m4 [expr {$feed_x - 0.25}] [expr {$top - 0.5}] [expr {$feed_x + 0.25}] $top 6
+label_port bias_q2 m2 [expr {$rfeed_x - 0.3}] [expr {$top - 0.5}] [expr {$rfeed_x + 0.3}] $top 7
+label_port vss     m5 [expr {$right - 10.0}] 0 [expr {$right - 1.0}] 1.2 8
 
 # ---------------------------------------------------------------------------
 # Save

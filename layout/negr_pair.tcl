@@ -43,14 +43,6 @@ proc stack {x y from to} {
     }
 }
 
-proc label_port {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
 # place a kit transistor by its origin, with no guard ring and no gate via
 proc transistor {name type x y params} {
     device $name $type $x $y [dict merge {guard 0 viagate 0} $params]
