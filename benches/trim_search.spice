@@ -3,12 +3,26 @@
 * ---------------------------------------------------------------------------
 * The deck must hold a 1 V AC source into rf_in and the mixer load on
 * rf_out. The search ends with cap_code and tail_code set in the circuit and
-* in the variables cap_code and tail_code.
+* in the variables cap_code and tail_code. It trims for the image at the
+* variable image_hz (3.50 GHz when unset), judged over image_hz +-10 MHz. A
+* deck can include it again after setting image_hz for another channel.
 
 .control
 set num_threads=1
 
-* notch nearest 3.50 GHz at the middle tail code
+if $?image_hz = 0
+  set image_hz = 3.5e9
+end
+let image_low = $image_hz - 10e6
+let image_high = $image_hz + 10e6
+let sweep_low = $image_hz - 400e6
+let sweep_high = $image_hz + 400e6
+set image_low = "$&image_low"
+set image_high = "$&image_high"
+set sweep_low = "$&sweep_low"
+set sweep_high = "$&sweep_high"
+
+* notch nearest the image at the middle tail code
 set tail_code = 16
 set low = 0
 set high = 127
@@ -18,9 +32,9 @@ while $high - $low > 1
   set middle = "$&middle"
   alterparam cap_code = $middle
   reset
-  ac lin 161 3.1e9 3.9e9
-  meas ac notch_hz min_at vdb(rf_out) from=3.1e9 to=3.9e9
-  if notch_hz > 3.5e9
+  ac lin 161 $sweep_low $sweep_high
+  meas ac notch_hz min_at vdb(rf_out) from=$sweep_low to=$sweep_high
+  if notch_hz > $image_hz
     set low = $middle
   else
     set high = $middle
@@ -35,9 +49,9 @@ alterparam cap_code = $cap_code
 while $code < 32
   alterparam tail_code = $code
   reset
-  ac lin 21 3.49e9 3.51e9
+  ac lin 21 $image_low $image_high
   let image_gain = vdb(rf_out) - vdb(rf_in)
-  meas ac image_db max image_gain from=3.49e9 to=3.51e9
+  meas ac image_db max image_gain from=$image_low to=$image_high
   if image_db < $best
     set best = "$&image_db"
     set tail_code = $code
@@ -62,9 +76,9 @@ alterparam tail_code = $tail_code
 while $code <= $last
   alterparam cap_code = $code
   reset
-  ac lin 21 3.49e9 3.51e9
+  ac lin 21 $image_low $image_high
   let image_gain = vdb(rf_out) - vdb(rf_in)
-  meas ac image_db max image_gain from=3.49e9 to=3.51e9
+  meas ac image_db max image_gain from=$image_low to=$image_high
   if image_db < $best
     set best = "$&image_db"
     set cap_code = $code
