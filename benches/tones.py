@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------------------
 # tones.py -- tone amplitudes from ngspice transient data
 # ---------------------------------------------------------------------------
-"""Figures of the wakeup and iip3 benches from ngspice wrdata files.
+"""Figures of the wakeup, iip3 and two-tone benches from ngspice wrdata files.
 
 A tone's amplitude is the projection of the waveform on cos and sin over a
 window holding a whole number of periods of every tone present, so tones,
@@ -199,6 +199,30 @@ def iip3_figure(times, output, low, high, input_dbm, start, stop):
     return input_dbm + 10 * math.log10(fundamental / intermod)
 
 
+def two_tone_figures(times, output, source, wanted, image, start, stop):
+    """Gains from the source's EMF over two to the output, and their difference.
+
+    The source is projected like the output, so the gains need no tone levels."""
+    frequencies = {"wanted": wanted, "image": image}
+    emfs = {name: tone_amplitude(times, source, frequency, start, stop)
+            for name, frequency in frequencies.items()}
+    gains = {}
+    for name, frequency in frequencies.items():
+        # a tone under 1 % of the other is only the other's leakage
+        emf = emfs[name]
+        if emf <= 0.01 * max(emfs.values()):
+            raise DataError(f"{name} tone is missing from the source")
+        amplitude = tone_amplitude(times, output, frequency, start, stop)
+        if amplitude <= 0:
+            raise DataError(f"{name} tone amplitude is zero")
+        gains[name] = 20 * math.log10(amplitude / (emf / 2))
+    return {
+        "rejection_db": gains["wanted"] - gains["image"],
+        "wanted_gain_db": gains["wanted"],
+        "image_gain_db": gains["image"],
+    }
+
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
@@ -223,6 +247,12 @@ def main(argv=None):
     third.add_argument("--input-dbm", type=float, required=True)
     third.add_argument("--span-ns", type=float, default=100.0)
 
+    pair = sub.add_parser("two_tone")
+    pair.add_argument("data")
+    pair.add_argument("--wanted-ghz", type=float, default=5.2)
+    pair.add_argument("--image-ghz", type=float, default=3.5)
+    pair.add_argument("--span-ns", type=float, default=20.0)
+
     args = parser.parse_args(argv)
     try:
         if args.mode == "wakeup":
@@ -231,6 +261,11 @@ def main(argv=None):
                                      args.wanted_ghz * 1e9, args.image_ghz * 1e9,
                                      args.window_ns * 1e-9, args.final_ns * 1e-9,
                                      args.ready_ns * 1e-9)
+        elif args.mode == "two_tone":
+            times, (output, source) = read_wrdata(args.data, 2)
+            stop = times[-1]
+            figures = two_tone_figures(times, output, source, args.wanted_ghz * 1e9,
+                                       args.image_ghz * 1e9, stop - args.span_ns * 1e-9, stop)
         else:
             times, (output,) = read_wrdata(args.data, 1)
             stop = times[-1]

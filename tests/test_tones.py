@@ -242,5 +242,64 @@ class Iip3Script(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
 
 
+class TwoToneScript(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "two_tone.txt")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def make(self, wanted_out, image_out, wanted_emf=0.02, image_emf=0.0632456, stop=40e-9):
+        """Output tones settle over the first 10 ns; the source is steady."""
+        times = uneven_grid(stop, 5e-12, 5)
+        output, source = [], []
+        for t in times:
+            settle = min(1.0, t / 10e-9)
+            output.append(settle * (wanted_out * math.sin(2 * math.pi * 5.2e9 * t + 1.0)
+                                    + image_out * math.cos(2 * math.pi * 3.5e9 * t)) + 0.7)
+            source.append(wanted_emf * math.sin(2 * math.pi * 5.2e9 * t)
+                          + image_emf * math.sin(2 * math.pi * 3.5e9 * t))
+        write_wrdata(self.path, times, output, source)
+
+    def two_tone(self, *args):
+        result = run_script("two_tone", self.path, *args)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return figures(result.stdout)
+
+    def test_known_answer(self):
+        # gain 20 log(0.3 / 0.01) = 29.54 dB, image 20 log(0.002 / 0.0316) = -23.98 dB
+        self.make(0.3, 0.002)
+        values = self.two_tone()
+        self.assertAlmostEqual(values["wanted_gain_db"], 29.542, delta=0.01)
+        # interpolation on the uneven grid leaks about 0.4 % of the wanted tone
+        self.assertAlmostEqual(values["image_gain_db"], -23.979, delta=0.06)
+        self.assertAlmostEqual(values["rejection_db"], 53.521, delta=0.06)
+
+    def test_swapped_tones_give_negative_rejection(self):
+        self.make(0.002, 0.3, wanted_emf=0.0632456, image_emf=0.02)
+        self.assertAlmostEqual(self.two_tone()["rejection_db"], -53.521, delta=0.06)
+
+    def test_settling_is_left_out(self):
+        # the last 20 ns miss the ramp, a 40 ns span takes a quarter of it
+        self.make(0.3, 0.002)
+        whole = self.two_tone("--span-ns", "40")
+        self.assertLess(whole["wanted_gain_db"], 29.542 - 0.5)
+
+    def test_missing_image_in_source_fails(self):
+        self.make(0.3, 0.002, image_emf=0.0)
+        result = run_script("two_tone", self.path)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_one_column_fails(self):
+        result = run_script("two_tone", os.path.join(CASES, "wakeup_one_column.txt"))
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_missing_file_fails(self):
+        result = run_script("two_tone", os.path.join(self.folder.name, "none.txt"))
+        self.assertNotEqual(result.returncode, 0)
+
+
 if __name__ == "__main__":
     unittest.main()
