@@ -16,19 +16,35 @@ C {ipin.sym} -340 -180 0 0 {name=p5 lab=negr_en}
 C {iopin.sym} -340 -140 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -340 -100 0 0 {name=p7 lab=vss}
 T {cross-coupled pair} 0 -380 0 0 0.30 0.30 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 -260 0 0 {name=M1 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -260 0 0 {name=M1 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -290 0 0 {name=l8 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 -260 0 0 {name=l9 sig_type=std_logic lab=y}
 C {lab_pin.sym} 40 -230 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 -260 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {gm near 15 mS at 1 mA, 24 fingers
-of 5u, split in halves for ABBA} 60 -280 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -260 0 0 {name=M2 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {12 fingers of 5u, split in halves for ABBA.
+Narrow, so the trimmed gm takes 1.4 to 2.3 mA
+a device and the pair keeps its reach under
+a -20 dBm image} 60 -280 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -260 0 0 {name=M2 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -290 0 0 {name=l12 sig_type=std_logic lab=y}
 C {lab_pin.sym} 400 -260 0 0 {name=l13 sig_type=std_logic lab=x}
 C {lab_pin.sym} 440 -230 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 -260 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {same as M1} 460 -280 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -260 0 0 {name=M_cap_x l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 -290 0 0 {name=l300 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 -260 0 0 {name=l301 sig_type=std_logic lab=x}
+C {lab_pin.sym} 840 -230 0 0 {name=l302 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 840 -260 0 0 {name=l303 sig_type=std_logic lab=vss}
+T {gate capacitance in place of the
+narrower pair's, so the notch stays
+near the bank's middle codes} 860 -280 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -260 0 0 {name=M_cap_y l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1240 -290 0 0 {name=l304 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 -260 0 0 {name=l305 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1240 -230 0 0 {name=l306 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 -260 0 0 {name=l307 sig_type=std_logic lab=vss}
+T {same as M_cap_x} 1260 -280 0 0 0.20 0.20 {}
 T {reference} 0 -80 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 40 0 0 {name=M_ref l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 10 0 0 {name=l20 sig_type=std_logic lab=vdd}
@@ -48,14 +64,14 @@ C {lab_pin.sym} 840 10 0 0 {name=l28 sig_type=std_logic lab=copy}
 C {lab_pin.sym} 800 40 0 0 {name=l29 sig_type=std_logic lab=copy}
 C {lab_pin.sym} 840 70 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 40 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {diode for the 1:2 sink,
+T {diode for the 1:4 sink,
 L = 1 um to match M_sink} 860 20 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 40 0 0 {name=M_sink l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 40 0 0 {name=M_sink l=1u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 10 0 0 {name=l32 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 1200 40 0 0 {name=l33 sig_type=std_logic lab=copy}
 C {lab_pin.sym} 1240 70 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 40 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {200 uA into mirror_gate, four
+T {400 uA into mirror_gate, eight
 times the reference, to pull
 the set gates down from vdd} 1260 20 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 40 0 0 {name=M_diode l=1u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -63,8 +79,8 @@ C {lab_pin.sym} 1640 10 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1600 40 0 0 {name=l37 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 1640 70 0 0 {name=l38 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 1640 40 0 0 {name=l39 sig_type=std_logic lab=vdd}
-T {20 units at 200 uA, so 10 uA a unit.
-Four times the gm of M_ref against
+T {20 units at 400 uA, so 20 uA a unit.
+Six times the gm of M_ref against
 up to 5.5 pF of set gates} 1660 20 0 0 0.20 0.20 {}
 T {The reference stays biased whenever the bias is up, so only the DAC gates switch with negr_en.
 With M_ref alone on the gates the pair settled over 190 to 430 ns, since 50 uA had to pull them down from vdd.
@@ -114,18 +130,31 @@ C {lab_pin.sym} 1240 390 0 0 {name=l66 sig_type=std_logic lab=gate_fix}
 C {lab_pin.sym} 1240 360 0 0 {name=l67 sig_type=std_logic lab=vdd}
 T {parks the gates at vdd
 when negr_en is low} 1260 340 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 360 0 0 {name=M_fix_x l=1u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 360 0 0 {name=M_fix_x l=1u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 330 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1600 360 0 0 {name=l69 sig_type=std_logic lab=gate_fix}
 C {lab_pin.sym} 1640 390 0 0 {name=l70 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1640 360 0 0 {name=l71 sig_type=std_logic lab=vdd}
-T {40 units, 0.4 mA into x} 1660 340 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 360 0 0 {name=M_fix_y l=1u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {24 units, 0.48 mA into x} 1660 340 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 360 0 0 {name=M_fix_y l=1u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2040 330 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 360 0 0 {name=l73 sig_type=std_logic lab=gate_fix}
 C {lab_pin.sym} 2040 390 0 0 {name=l74 sig_type=std_logic lab=y}
 C {lab_pin.sym} 2040 360 0 0 {name=l75 sig_type=std_logic lab=vdd}
-T {40 units, 0.4 mA into y} 2060 340 0 0 0.20 0.20 {}
+T {24 units, 0.48 mA into y} 2060 340 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2420 360 0 0 {name=M_idle_x l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2440 330 0 0 {name=l308 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2400 360 0 0 {name=l309 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2440 390 0 0 {name=l310 sig_type=std_logic lab=x}
+C {lab_pin.sym} 2440 360 0 0 {name=l311 sig_type=std_logic lab=vdd}
+T {16 units held off, the inner
+dummy rows of the DAC array} 2460 340 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2820 360 0 0 {name=M_idle_y l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2840 330 0 0 {name=l312 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2800 360 0 0 {name=l313 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2840 390 0 0 {name=l314 sig_type=std_logic lab=y}
+C {lab_pin.sym} 2840 360 0 0 {name=l315 sig_type=std_logic lab=vdd}
+T {same as M_idle_x} 2860 340 0 0 0.20 0.20 {}
 T {binary current DAC} 0 700 0 0 0.30 0.30 {}
 T {A bit's gates follow mirror_gate through a transmission gate while its code bit and negr_en are both high,
 and are pulled to vdd otherwise. At the ss corners mirror_gate sits near 0.45 V, where the PMOS of the
@@ -188,13 +217,13 @@ C {lab_pin.sym} 40 2670 0 0 {name=l112 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 2700 0 0 {name=l113 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 40 2730 0 0 {name=l114 sig_type=std_logic lab=x}
 C {lab_pin.sym} 40 2700 0 0 {name=l115 sig_type=std_logic lab=vdd}
-T {4 units, 40 uA into x} 60 2680 0 0 0.20 0.20 {}
+T {4 units, 80 uA into x} 60 2680 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 2900 0 0 {name=M_bit0_y l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 2870 0 0 {name=l116 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 2900 0 0 {name=l117 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 40 2930 0 0 {name=l118 sig_type=std_logic lab=y}
 C {lab_pin.sym} 40 2900 0 0 {name=l119 sig_type=std_logic lab=vdd}
-T {4 units, 40 uA into y} 60 2880 0 0 0.20 0.20 {}
+T {4 units, 80 uA into y} 60 2880 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 900 0 0 {name=M_nand1_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 870 0 0 {name=l120 sig_type=std_logic lab=off1}
 C {lab_pin.sym} 560 900 0 0 {name=l121 sig_type=std_logic lab=tail_trim[1]}
@@ -253,13 +282,13 @@ C {lab_pin.sym} 600 2670 0 0 {name=l156 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 560 2700 0 0 {name=l157 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 600 2730 0 0 {name=l158 sig_type=std_logic lab=x}
 C {lab_pin.sym} 600 2700 0 0 {name=l159 sig_type=std_logic lab=vdd}
-T {8 units, 80 uA into x} 620 2680 0 0 0.20 0.20 {}
+T {8 units, 160 uA into x} 620 2680 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 2900 0 0 {name=M_bit1_y l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 2870 0 0 {name=l160 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 560 2900 0 0 {name=l161 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 600 2930 0 0 {name=l162 sig_type=std_logic lab=y}
 C {lab_pin.sym} 600 2900 0 0 {name=l163 sig_type=std_logic lab=vdd}
-T {8 units, 80 uA into y} 620 2880 0 0 0.20 0.20 {}
+T {8 units, 160 uA into y} 620 2880 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 900 0 0 {name=M_nand2_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 870 0 0 {name=l164 sig_type=std_logic lab=off2}
 C {lab_pin.sym} 1120 900 0 0 {name=l165 sig_type=std_logic lab=tail_trim[2]}
@@ -318,13 +347,13 @@ C {lab_pin.sym} 1160 2670 0 0 {name=l200 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 2700 0 0 {name=l201 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 1160 2730 0 0 {name=l202 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1160 2700 0 0 {name=l203 sig_type=std_logic lab=vdd}
-T {16 units, 160 uA into x} 1180 2680 0 0 0.20 0.20 {}
+T {16 units, 320 uA into x} 1180 2680 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 2900 0 0 {name=M_bit2_y l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 2870 0 0 {name=l204 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 2900 0 0 {name=l205 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 1160 2930 0 0 {name=l206 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1160 2900 0 0 {name=l207 sig_type=std_logic lab=vdd}
-T {16 units, 160 uA into y} 1180 2880 0 0 0.20 0.20 {}
+T {16 units, 320 uA into y} 1180 2880 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 900 0 0 {name=M_nand3_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 870 0 0 {name=l208 sig_type=std_logic lab=off3}
 C {lab_pin.sym} 1680 900 0 0 {name=l209 sig_type=std_logic lab=tail_trim[3]}
@@ -383,13 +412,13 @@ C {lab_pin.sym} 1720 2670 0 0 {name=l244 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 2700 0 0 {name=l245 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 1720 2730 0 0 {name=l246 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1720 2700 0 0 {name=l247 sig_type=std_logic lab=vdd}
-T {32 units, 320 uA into x} 1740 2680 0 0 0.20 0.20 {}
+T {32 units, 640 uA into x} 1740 2680 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2900 0 0 {name=M_bit3_y l=1u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 2870 0 0 {name=l248 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 2900 0 0 {name=l249 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 1720 2930 0 0 {name=l250 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1720 2900 0 0 {name=l251 sig_type=std_logic lab=vdd}
-T {32 units, 320 uA into y} 1740 2880 0 0 0.20 0.20 {}
+T {32 units, 640 uA into y} 1740 2880 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 900 0 0 {name=M_nand4_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 870 0 0 {name=l252 sig_type=std_logic lab=off4}
 C {lab_pin.sym} 2240 900 0 0 {name=l253 sig_type=std_logic lab=tail_trim[4]}
@@ -448,10 +477,10 @@ C {lab_pin.sym} 2280 2670 0 0 {name=l288 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2240 2700 0 0 {name=l289 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 2280 2730 0 0 {name=l290 sig_type=std_logic lab=x}
 C {lab_pin.sym} 2280 2700 0 0 {name=l291 sig_type=std_logic lab=vdd}
-T {64 units, 640 uA into x} 2300 2680 0 0 0.20 0.20 {}
+T {64 units, 1280 uA into x} 2300 2680 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2260 2900 0 0 {name=M_bit4_y l=1u w=128u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 2870 0 0 {name=l292 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2240 2900 0 0 {name=l293 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 2280 2930 0 0 {name=l294 sig_type=std_logic lab=y}
 C {lab_pin.sym} 2280 2900 0 0 {name=l295 sig_type=std_logic lab=vdd}
-T {64 units, 640 uA into y} 2300 2880 0 0 0.20 0.20 {}
+T {64 units, 1280 uA into y} 2300 2880 0 0 0.20 0.20 {}

@@ -64,7 +64,7 @@ set pmos_row {
 }
 set nmos_row {
     M_sink_ref   2    1    5  copy         copy         vss
-    M_sink       2    1   10  copy         mirror_gate  vss
+    M_sink       2    1   20  copy         mirror_gate  vss
     M_en_b_n     0.5  0.13 1  negr_en      enable_b     vss
     M_en_n       0.5  0.13 1  enable_b     enable       vss
     M_pass_fix_n 2.5  0.13 1  enable       mirror_gate  gate_fix
@@ -83,9 +83,10 @@ foreach bit {0 1 2 3 4} pass_width {0.5 0.5 1 2 4} off_width {0.5 0.5 0.5 1 2} {
         M_pass${bit}_n $pass_width 0.13 1 on$bit mirror_gate gate$bit
 }
 
-# DAC rows by distance from the centre row, which holds bit 0
-set dac_order {gate4 gate3 gate_fix gate4 gate2 gate4 gate3 gate_fix gate4 gate1
-               gate4 gate_fix gate3 gate4 gate2 gate_fix gate4 gate3 gate4 gate_fix}
+# DAC rows by distance from the centre row, which holds bit 0. Two pairs of
+# rows are dummies, so the fixed current is 48 units.
+set dac_order {gate4 gate3 gate_fix gate4 gate2 gate4 gate3 vdd gate4 gate1
+               gate4 gate_fix gate3 gate4 gate2 vdd gate4 gate3 gate4 gate_fix}
 set dac_gates {gate_fix gate0 gate1 gate2 gate3 gate4}
 set port_nets {iref_pair negr_en tail_trim[0] tail_trim[1] tail_trim[2] tail_trim[3] tail_trim[4]}
 
@@ -279,11 +280,15 @@ for {set row 0} {$row < $dac_rows} {incr row} {
             [expr {max($cx, [finger_x $f]) + 0.15}] [expr {$y + 1.205}]
     }
 
+    # Dummy rows hold their gates at vdd. The inner ones keep their drains on
+    # the x and y columns, so every active row sees the same neighbours.
     if {$net eq "vdd"} {
         rect m1 [expr {[finger_x 0] - 0.48}] [expr {$y + 1.045}] \
             [expr {[finger_x 9] + 0.48}] [expr {$y + 1.205}]
-        rect m1 [expr {[contact_x 0] - 0.15}] [expr {$y - 0.245}] \
-            [expr {[contact_x 10] + 0.15}] [expr {$y + 0.055}]
+        if {$distance > [llength $dac_order]} {
+            rect m1 [expr {[contact_x 0] - 0.15}] [expr {$y - 0.245}] \
+                [expr {[contact_x 10] + 0.15}] [expr {$y + 0.055}]
+        }
         continue
     }
 
@@ -330,12 +335,15 @@ foreach {k net} $drain_net {
 # Cross-coupled pair
 # ---------------------------------------------------------------------------
 
-# ABBA halves of 12 fingers with a dummy finger at each end, in one tap ring.
-# Drains strap on Metal3, x above the shared source strap and y below it.
+# ABBA halves of 6 fingers between the gate capacitors of x (CX) and y (CY),
+# with a dummy finger at each end, in one tap ring. Drains strap on Metal3,
+# x above the shared source strap and y below it. The capacitors' sources
+# and drains all go to the source strap.
 set pair_pitch 0.51
 set pair_left  [expr {$ring_right + 5.0}]
 set pair_ring_left [expr {$pair_left - 1.0}]
-set halves {dummy 1 A 12 B 12 B 12 A 12 dummy 1}
+set halves {dummy 1 CX 12 A 6 B 6 B 6 A 6 CY 12 dummy 1}
+set middle [expr {[llength $halves] / 4}]
 
 set cursor $pair_left
 set index 0
@@ -347,7 +355,7 @@ foreach {half nf} $halves {
     incr index
     for {set contact 0} {$contact <= $nf} {incr contact} {
         set cx [expr {$x + ($contact - $nf / 2.0) * $pair_pitch}]
-        if {$contact % 2 == 0 || $half eq "dummy"} {
+        if {$contact % 2 == 0 || $half in {dummy CX CY}} {
             via 2 $cx $mid_y 0.6
         } elseif {$half eq "A"} {
             via 2 $cx [expr {$mid_y + 1.5}] 0.6
@@ -357,11 +365,11 @@ foreach {half nf} $halves {
     }
 
     # each half's gates reach the other half's drain strap, over a middle finger
-    set jx [expr {$x + ($index <= 3 ? 0.255 : -0.255)}]
-    if {$half eq "B"} {
+    set jx [expr {$x + ($index <= $middle ? 0.255 : -0.255)}]
+    if {$half in {B CX}} {
         via 2 $jx [expr {$mid_y + 2.72}]
         rect m3 [expr {$jx - 0.3}] [expr {$mid_y + 0.9}] [expr {$jx + 0.3}] [expr {$mid_y + 2.87}]
-    } elseif {$half eq "A"} {
+    } elseif {$half in {A CY}} {
         via 2 $jx [expr {$mid_y - 2.72}]
         rect m3 [expr {$jx - 0.3}] [expr {$mid_y - 2.87}] [expr {$jx + 0.3}] [expr {$mid_y - 0.9}]
     }
