@@ -15,7 +15,7 @@ RTL      := rtl/sequencer.sv
 TRAP     := notch_capbank negr_pair
 LAYOUTS  := $(TRAP) lna_core
 
-.PHONY: all netlists layout merged layout-png sim crossings pd-sweep montecarlo plots flow model-params test unit signoff release clean
+.PHONY: all netlists layout merged layout-png sim crossings pd-sweep montecarlo plots image-sweep flow model-params test unit signoff release clean
 .DELETE_ON_ERROR:
 
 all: netlists layout merged build/sequencer.vvp build/synth/sequencer.spice build/synth/sequencer.v
@@ -151,6 +151,20 @@ plots: all
 	signoff sim benches/plots.toml wakeup --corner tt --samples 0 -j 1 \
 	    --out build/plots/wakeup > build/plots/wakeup.log 2>&1 || { tail -n 20 build/plots/wakeup.log; exit 1; }; \
 	python3 scripts/plots.py build/plots/curves build/plots/wakeup doc "$$run"
+
+# Two-tone rejection and wanted gain against image level at tt and ff_cold,
+# with its table and curve. The rejection row misses at the top levels, so
+# the script, which needs every run's figures, sets the status.
+IMAGE_LEVELS := -40,-35,-30,-25,-20,-15,-10
+
+image-sweep: all
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+	@mkdir -p build/image_sweep
+	@run="make image-sweep, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"; \
+	signoff sim benches/image_sweep.toml two_tone --corner tt,ff_cold --samples 0 -j $(JOBS) \
+	    --at image_dbm=$(IMAGE_LEVELS) --out build/image_sweep/runs > build/image_sweep/runs.log 2>&1; \
+	grep -E '^two_tone ' build/image_sweep/runs.log; \
+	python3 scripts/image_sweep.py build/image_sweep/runs build/image_sweep doc/plot_image_level.png "$$run"
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
