@@ -9,8 +9,9 @@ Zanotch two-tone bench: rejection under a large image
 
 * tone levels, available power into 50 Ohm
 .param wanted_dbm=-30 image_dbm=-20
+.param image_level={image_dbm}
 .param wanted_emf={sqrt(0.4*pow(10, wanted_dbm/10))}
-.param image_emf={sqrt(0.4*pow(10, image_dbm/10))}
+.param image_emf={sqrt(0.4*pow(10, image_level/10))}
 
 * supplies
 Vcc      vcc 0 {vdd}
