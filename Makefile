@@ -15,7 +15,7 @@ RTL      := rtl/sequencer.sv
 TRAP     := notch_capbank negr_pair
 LAYOUTS  := $(TRAP) lna_core
 
-.PHONY: all netlists layout merged layout-png sim crossings pd-sweep montecarlo plots flow model-params test unit signoff release clean
+.PHONY: all netlists layout merged layout-png sim crossings pd-sweep channels montecarlo plots flow model-params test unit signoff release clean
 .DELETE_ON_ERROR:
 
 all: netlists layout merged build/sequencer.vvp build/synth/sequencer.spice build/synth/sequencer.v
@@ -121,6 +121,17 @@ pd-sweep: all
 	    --out build/pd_sweep > build/pd_sweep.log 2>&1; status=$$?; \
 	grep -E '^pd ' build/pd_sweep.log; \
 	cat build/pd_sweep/spec/values.csv; exit $$status
+
+# Trim table of channels 36 to 64 at every corner, for the datasheet
+CHANNELS := 36,40,44,48,52,56,60,64
+
+channels: all
+	@mkdir -p build/channels
+	@signoff sim benches/channels.toml channel --samples 0 -j $(JOBS) --at channel=$(CHANNELS) \
+	    --out build/channels/runs > build/channels/sim.log 2>&1; status=$$?; \
+	grep -E '^channel ' build/channels/sim.log; \
+	python3 scripts/channel_table.py build/channels/runs/spec/values.csv build/channels/table.md || status=1; \
+	cat build/channels/table.md; exit $$status
 
 # 100 fixed-seed mismatch samples of the ac bench at tt and ff_cold
 montecarlo: all

@@ -21,16 +21,17 @@ C {lab_pin.sym} 40 -310 0 0 {name=l7 sig_type=std_logic lab=x}
 C {lab_pin.sym} 40 -250 0 0 {name=l8 sig_type=std_logic lab=cas}
 T {3.56 pF, near C_b at mid code so
 x and y swing in antiphase} 80 -300 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 40 -80 0 0 {name=C_fix model=cap_cmim w=17.2u l=17.2u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 40 -80 0 0 {name=C_fix model=cap_cmim w=16u l=16u m=4 spiceprefix=X}
 C {lab_pin.sym} 40 -110 0 0 {name=l9 sig_type=std_logic lab=y}
 C {lab_pin.sym} 40 -50 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {1.78 pF, puts the extracted trap mid-bank at tt} 80 -100 0 0 0.20 0.20 {}
+T {side re-centred on the extracted trap, so every
+channel's image trims clear of both ends of the bank} 80 -100 0 0 0.20 0.20 {}
 T {binary bank} 0 60 0 0 0.30 0.30 {}
-C {sg13g2_pr/cap_cmim.sym} 40 180 0 0 {name=C_bit0 model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 40 180 0 0 {name=C_bit0 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 40 150 0 0 {name=l15 sig_type=std_logic lab=y}
 C {lab_pin.sym} 40 210 0 0 {name=l16 sig_type=std_logic lab=sw0}
-T {unit of 3.4u x 3.4u, LSB near
-0.4 % of C_b} 80 160 0 0 0.20 0.20 {}
+T {unit of 3.6u x 3.6u, LSB near
+0.5 % of C_b} 80 160 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 360 0 0 {name=M_sw0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 330 0 0 {name=l17 sig_type=std_logic lab=sw0}
 C {lab_pin.sym} 0 360 0 0 {name=l18 sig_type=std_logic lab=cap_trim[0]}
@@ -45,7 +46,7 @@ C {lab_pin.sym} 40 590 0 0 {name=l23 sig_type=std_logic lab=sw0}
 C {lab_pin.sym} 40 560 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {weak, off drain within
 30 mV of vdd in 12 ns} 60 540 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 460 180 0 0 {name=C_bit1 model=cap_cmim w=3.4u l=3.4u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 180 0 0 {name=C_bit1 model=cap_cmim w=3.6u l=3.6u m=2 spiceprefix=X}
 C {lab_pin.sym} 460 150 0 0 {name=l25 sig_type=std_logic lab=y}
 C {lab_pin.sym} 460 210 0 0 {name=l26 sig_type=std_logic lab=sw1}
 T {2 units} 500 160 0 0 0.20 0.20 {}
@@ -63,7 +64,7 @@ C {lab_pin.sym} 460 590 0 0 {name=l33 sig_type=std_logic lab=sw1}
 C {lab_pin.sym} 460 560 0 0 {name=l34 sig_type=std_logic lab=vdd}
 T {weak, off drain within
 30 mV of vdd in 24 ns} 480 540 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 880 180 0 0 {name=C_bit2 model=cap_cmim w=3.4u l=3.4u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 180 0 0 {name=C_bit2 model=cap_cmim w=3.6u l=3.6u m=4 spiceprefix=X}
 C {lab_pin.sym} 880 150 0 0 {name=l35 sig_type=std_logic lab=y}
 C {lab_pin.sym} 880 210 0 0 {name=l36 sig_type=std_logic lab=sw2}
 T {4 units} 920 160 0 0 0.20 0.20 {}
@@ -81,7 +82,7 @@ C {lab_pin.sym} 880 590 0 0 {name=l43 sig_type=std_logic lab=sw2}
 C {lab_pin.sym} 880 560 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {weak, off drain within
 30 mV of vdd in 42 ns} 900 540 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 180 0 0 {name=C_bit3 model=cap_cmim w=3.4u l=3.4u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 180 0 0 {name=C_bit3 model=cap_cmim w=3.6u l=3.6u m=8 spiceprefix=X}
 C {lab_pin.sym} 1300 150 0 0 {name=l45 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1300 210 0 0 {name=l46 sig_type=std_logic lab=sw3}
 T {8 units} 1340 160 0 0 0.20 0.20 {}
@@ -99,7 +100,7 @@ C {lab_pin.sym} 1300 590 0 0 {name=l53 sig_type=std_logic lab=sw3}
 C {lab_pin.sym} 1300 560 0 0 {name=l54 sig_type=std_logic lab=vdd}
 T {off drain within 30 mV
 of vdd in 55 ns} 1320 540 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 1720 180 0 0 {name=C_bit4 model=cap_cmim w=3.4u l=3.4u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1720 180 0 0 {name=C_bit4 model=cap_cmim w=3.6u l=3.6u m=16 spiceprefix=X}
 C {lab_pin.sym} 1720 150 0 0 {name=l55 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1720 210 0 0 {name=l56 sig_type=std_logic lab=sw4}
 T {16 units} 1760 160 0 0 0.20 0.20 {}
@@ -117,7 +118,7 @@ C {lab_pin.sym} 1720 590 0 0 {name=l63 sig_type=std_logic lab=sw4}
 C {lab_pin.sym} 1720 560 0 0 {name=l64 sig_type=std_logic lab=vdd}
 T {W/L scaled with the bit,
 62 ns to 30 mV of vdd} 1740 540 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 2140 180 0 0 {name=C_bit5 model=cap_cmim w=3.4u l=3.4u m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2140 180 0 0 {name=C_bit5 model=cap_cmim w=3.6u l=3.6u m=32 spiceprefix=X}
 C {lab_pin.sym} 2140 150 0 0 {name=l65 sig_type=std_logic lab=y}
 C {lab_pin.sym} 2140 210 0 0 {name=l66 sig_type=std_logic lab=sw5}
 T {32 units} 2180 160 0 0 0.20 0.20 {}
@@ -135,7 +136,7 @@ C {lab_pin.sym} 2140 590 0 0 {name=l73 sig_type=std_logic lab=sw5}
 C {lab_pin.sym} 2140 560 0 0 {name=l74 sig_type=std_logic lab=vdd}
 T {W/L scaled with the bit,
 65 ns to 30 mV of vdd} 2160 540 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 2560 180 0 0 {name=C_bit6 model=cap_cmim w=3.4u l=3.4u m=64 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2560 180 0 0 {name=C_bit6 model=cap_cmim w=3.6u l=3.6u m=64 spiceprefix=X}
 C {lab_pin.sym} 2560 150 0 0 {name=l75 sig_type=std_logic lab=y}
 C {lab_pin.sym} 2560 210 0 0 {name=l76 sig_type=std_logic lab=sw6}
 T {64 units} 2600 160 0 0 0.20 0.20 {}

@@ -7,7 +7,7 @@ load notch_capbank
 box values 0 0 0 0
 
 # C_fix unit side, re-centred after extraction together with the schematic
-set fix_side 17.2
+set fix_side 16.0
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
@@ -54,9 +54,9 @@ proc pin {name layer x y index} {
 # ---------------------------------------------------------------------------
 
 set pitch       5.2
-set unit_side   3.4
+set unit_side   3.6
 set a_side      24.3
-set plate_half  2.3
+set plate_half  [expr {($unit_side + 1.2) / 2.0}]
 set slice_y    -16.0
 set pullup_y   -30.5
 set finger      0.51
@@ -121,10 +121,12 @@ for {set x [expr {$left + 1.5}]} {$x < $right - 1.5} {set x [expr {$x + 3.0}]} {
     square via5 $x [expr {$top + 0.7}] 0.35
 }
 
-# top plates and the ring joined on TopMetal1
-set sheet_left   [expr {[column_x 0] - 1.5}]
-set sheet_right  [expr {[column_x 17] + 1.5}]
-rect m6 $sheet_left [expr {[row_y 0] - 1.5}] $sheet_right [expr {$top + 1.6}]
+# top plates and the ring joined on TopMetal1, the sheet's edges on the
+# outer units' top plates
+set top_half     [expr {($unit_side - 0.4) / 2.0}]
+set sheet_left   [expr {[column_x 0] - $top_half}]
+set sheet_right  [expr {[column_x 17] + $top_half}]
+rect m6 $sheet_left [expr {[row_y 0] - $top_half}] $sheet_right [expr {$top + 1.6}]
 
 # ---------------------------------------------------------------------------
 # Bottom-plate straps
