@@ -31,15 +31,18 @@ def image_ghz(channel):
 
 
 def parse_where(where):
-    # "CORNER channel=N", as signoff sim writes a run of --at channel=...
+    # "CORNER channel=N", as signoff sim writes a run of --at channel=...;
+    # N may come back as a float (36.0)
     fields = where.split()
     if len(fields) != 2 or not fields[1].startswith("channel="):
         raise TableError(f"unexpected place {where!r}")
     try:
-        channel = int(fields[1][len("channel="):])
+        channel = float(fields[1][len("channel="):])
     except ValueError:
         raise TableError(f"unexpected channel in {where!r}") from None
-    return fields[0], channel
+    if not math.isfinite(channel) or channel != int(channel):
+        raise TableError(f"unexpected channel in {where!r}")
+    return fields[0], int(channel)
 
 
 def parse_value(text, row, where):

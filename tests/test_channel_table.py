@@ -53,6 +53,15 @@ class KnownAnswer(unittest.TestCase):
         self.assertIn("| 36 | 5.18 | 3.48 | 68 / 10 / 50.0 |", self.text)
         self.assertEqual(self.values[("ss_cold", 64)], {"cap": 12, "tail": 12, "rejection": 51.7})
 
+    def test_channel_as_float(self):
+        lines = [line.replace(" channel=52,", " channel=52.0,") for line in case_lines()]
+        path = write_case(lines)
+        try:
+            values = channel_table.read_values(path)
+        finally:
+            os.unlink(path)
+        self.assertEqual(values[("tt", 52)], self.values[("tt", 52)])
+
     def test_worst(self):
         (rejection, corner, channel), (margin, m_corner, m_channel) = channel_table.worst(self.values)
         self.assertEqual((rejection, corner, channel), (41.25, "ff_cold", 48))
