@@ -1,7 +1,9 @@
 * ---------------------------------------------------------------------------
-* model_circuit.spice -- whole circuit's trimmed gain for the model bench
+* model_circuit.spice -- whole circuit trimmed for one channel
 * ---------------------------------------------------------------------------
-* Included by benches/model.py after the corner's header and cell netlists.
+* Included by benches/model.py after the corner's header, the cell netlists
+* and a control block that sets wanted_hz, image_hz (the trim search's
+* image) and image_file, where the image window's gain is written.
 
 .include $ROOT/spice/zanotch.spice
 .include $ROOT/benches/fixture.spice
@@ -36,7 +38,16 @@ op
 let reference_v = v(xdut.iref_pair)
 echo "iref_pair_v = $&reference_v"
 
-ac lin 1 5.2e9 5.2e9
+ac lin 1 $wanted_hz $wanted_hz
 let gain = db(v(rf_out)/v(rf_in))
 echo "circuit_gain_db = $&gain"
+
+* image window, 1 MHz steps
+let image_low = $image_hz - 10e6
+let image_high = $image_hz + 10e6
+set image_low = "$&image_low"
+set image_high = "$&image_high"
+ac lin 21 $image_low $image_high
+let image_db = db(v(rf_out)/v(rf_in))
+wrdata $image_file image_db
 .endc

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// model_tb.sv -- wake-up of the model for the model bench
+// model_tb.sv -- wake-up and channels of the model for its bench
 // ---------------------------------------------------------------------------
 
 `timescale 1ns/1ps
@@ -11,8 +11,12 @@
 `endif
 
 module model_tb #(
-    parameter int CAP_TRIM  = 64,
-    parameter int TAIL_TRIM = 16
+    parameter int CAP_40  = 64,
+    parameter int TAIL_40 = 16,
+    parameter int CAP_36  = 64,
+    parameter int TAIL_36 = 16,
+    parameter int CAP_64  = 64,
+    parameter int TAIL_64 = 16
 );
 
     // -----------------------------------------------------------------------
@@ -27,6 +31,9 @@ module model_tb #(
     localparam real TOLERANCE_DB   = 1.0;
 
     logic clk = 1'b0, rst_n = 1'b0, enable = 1'b0;
+    logic [6:0] cap_trim  = 7'(CAP_40);
+    logic [4:0] tail_trim = 5'(TAIL_40);
+    logic [7:0] channel   = 8'd40;
     logic ready, bias_en, load_en, negr_en;
     real  wanted_out, image_out, gain_db, rejection_db, settled_rejection_db;
 
@@ -34,8 +41,9 @@ module model_tb #(
         .clk                  (clk),
         .rst_n                (rst_n),
         .enable               (enable),
-        .cap_trim             (7'(CAP_TRIM)),
-        .tail_trim            (5'(TAIL_TRIM)),
+        .cap_trim             (cap_trim),
+        .tail_trim            (tail_trim),
+        .channel              (channel),
         .wanted_in            (0.01),
         .image_in             (0.01),
         .wanted_out           (wanted_out),
@@ -88,6 +96,21 @@ module model_tb #(
         $display("gain_db = %.4f", final_db);
         $display("rejection_db = %.4f", rejection_db);
         $display("wakeup_us = %.4f", settled_ns * 1e-3);
+
+        // channels 36 and 64 at their own codes, the pair already settled
+        channel   = 8'd36;
+        cap_trim  = 7'(CAP_36);
+        tail_trim = 5'(TAIL_36);
+        #(10 * SAMPLE_NS);
+        $display("channel36_gain_db = %.4f", gain_db);
+        $display("channel36_rejection_db = %.4f", rejection_db);
+
+        channel   = 8'd64;
+        cap_trim  = 7'(CAP_64);
+        tail_trim = 5'(TAIL_64);
+        #(10 * SAMPLE_NS);
+        $display("channel64_gain_db = %.4f", gain_db);
+        $display("channel64_rejection_db = %.4f", rejection_db);
         $finish;
     end
 

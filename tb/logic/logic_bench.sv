@@ -73,6 +73,7 @@ module logic_bench;
         .enable               (enable),
         .cap_trim             (cap_trim),
         .tail_trim            (tail_trim),
+        .channel              (8'd40),
         .wanted_in            (0.01),
         .image_in             (0.01),
         .wanted_out           (wanted_out),

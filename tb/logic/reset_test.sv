@@ -49,6 +49,7 @@ module reset_test;
         .enable               (enable),
         .cap_trim             (cap_trim),
         .tail_trim            (tail_trim),
+        .channel              (8'd40),
         .wanted_in            (wanted_in),
         .image_in             (image_in),
         .wanted_out           (wanted_out),
