@@ -226,12 +226,15 @@ end
 * ---------------------------------------------------------------------------
 
 * One sweep holds both bands at 40 MHz steps, of which the bench keeps
-* three frequencies in each. Newton from zero fails on the trap and spends
-* the deck's 500 iterations, and gmin stepping then takes about 1000 more
-* with the 1 kOhm trim drive in place (about 70 with the pins driven
-* directly). Source stepping from the start takes about 80.
+* three frequencies in each. Newton from zero fails on the trap, and gmin
+* stepping then takes about 1000 iterations with the 1 kOhm trim drive in
+* place, while source stepping fails at ss_cold and falls back to a
+* transient operating point that never ends, because the trap alone is an
+* oscillator. 100 MOhm from every node to ground brings gmin stepping down
+* to about 170 iterations and moves the notch by 2 kHz and the residual
+* loss by 1 mOhm at tt.
 if block_run = 3
-  option noopiter gminsteps=0
+  option rshunt=1e8 itl1=30
   foreach code $grid_codes
     let level = vdd_core*(floor($code/64) - 2*floor($code/128))
     alter @v.xtrim.vc6[dc] = $&level
