@@ -21,7 +21,7 @@ C {lab_pin.sym} 40 -310 0 0 {name=l7 sig_type=std_logic lab=x}
 C {lab_pin.sym} 40 -250 0 0 {name=l8 sig_type=std_logic lab=cas}
 T {3.56 pF, near C_b at mid code so
 x and y swing in antiphase} 80 -300 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 40 -80 0 0 {name=C_fix model=cap_cmim w=16u l=16u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 40 -80 0 0 {name=C_fix model=cap_cmim w=16.8u l=16.8u m=4 spiceprefix=X}
 C {lab_pin.sym} 40 -110 0 0 {name=l9 sig_type=std_logic lab=y}
 C {lab_pin.sym} 40 -50 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {side re-centred on the extracted trap, so every

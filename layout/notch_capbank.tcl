@@ -7,7 +7,7 @@ load notch_capbank
 box values 0 0 0 0
 
 # C_fix unit side, re-centred after extraction together with the schematic
-set fix_side 16.0
+set fix_side 16.8
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
