@@ -80,7 +80,9 @@ set num_threads=1
 alterparam search = 0
 reset
 save v(rf_out) v(vcc) v(vdd) i(Vcc) i(Vdd) v(ready) v(bias_en) v(load_en) v(negr_en)
-tran 10p 0.8u
+* Steps are held to 20 ps. With the narrower pair, Q2 stopped the run with
+* 'timestep too small' as load_en rose at ff_hot (design notes, section 1.38).
+tran 10p 0.8u 0 20p
 let power = -(v(vcc)*i(Vcc) + v(vdd)*i(Vdd))
 let ready_level = v(ready) / ready_full
 wrdata wakeup.txt v(rf_out) power ready_level

@@ -17,7 +17,9 @@ current before it reaches the common-base device. A cross-coupled sg13_lv
 NMOS pair cancels most of the trap coil's loss, so the notch is deep enough
 for 35 dB of image rejection after trim. A 7-bit cap_cmim bank places the
 notch and a 5-bit current DAC sets the pair's negative resistance. Both are
-static trim pins. A SystemVerilog sequencer clocked at 40 MHz brings up the
+static trim pins. The notch is trimmed for each channel from 36 to 64, whose
+images lie from 3.48 to 3.62 GHz, and keeps 35 dB with a -20 dBm image
+beside the largest wanted input. A SystemVerilog sequencer clocked at 40 MHz brings up the
 bias, the load supply and the pair in that order and takes them down in
 reverse.
 
@@ -159,27 +161,45 @@ wanted over image output ratio in the time domain for equal -30 dBm tones
 after wake-up, and rejection_at_ready is the same ratio in the first 20 ns
 after ready rises.
 
+The channel rows hold the band-edge channels, each at its own trimmed codes
+(section 6). channel36_rejection is the gain at 5.18 GHz less the highest
+gain within 10 MHz of 3.48 GHz, and channel64_rejection the same at 5.32
+and 3.62 GHz. The code margins are each channel's cap_trim distance from
+the nearer end of the bank. large_image_rejection is the gain at 5.2 GHz
+less the gain at 3.5 GHz from a two-tone transient after the 3.50 GHz trim,
+with the -30 dBm wanted tone (802.11a's largest in-band input) and a
+-20 dBm image from one 50 Ohm source, projected over the last 20 ns of a
+40 ns run. The pair's negative resistance falls as its swing grows, so the
+rejection falls with the image's level, as the curve below shows.
+
 The curves below are from the curves bench after each corner's own trim,
 at tt and at the corners of lowest gain (ss_hot) and lowest rejection
 (ff_cold), and from the wakeup bench at tt.
 
 .. figure:: plot_gain_s11.png
 
-   Gain and S11 from 3 to 6 GHz (make plots, 2026-12-24, commit 94faf9f).
+   Gain and S11 from 3 to 6 GHz (make plots, 2026-12-24, commit 0dc39b9).
 
 .. figure:: plot_nf.png
 
-   Noise figure from 5.0 to 5.4 GHz (make plots, 2026-12-24, commit 94faf9f).
+   Noise figure from 5.0 to 5.4 GHz (make plots, 2026-12-24, commit 0dc39b9).
 
 .. figure:: plot_rejection_codes.png
 
    Image rejection against cap_trim, 12 codes either side of each corner's
-   trimmed code at its trimmed tail code (make plots, 2026-12-24, commit 94faf9f).
+   trimmed code at its trimmed tail code (make plots, 2026-12-24, commit 0dc39b9).
 
 .. figure:: plot_wakeup.png
 
    Wake-up at tt: the enables and the wanted over image output ratio in
-   10 ns windows (make plots, 2026-12-24, commit 94faf9f).
+   10 ns windows (make plots, 2026-12-24, commit 0dc39b9 with the wakeup
+   bench's 20 ps largest step of design notes section 1.38).
+
+.. figure:: plot_image_level.png
+
+   Image rejection against the image's level at 3.5 GHz, with the -30 dBm
+   wanted tone at 5.2 GHz, at tt and ff_cold. The large-image row's limit
+   applies at -20 dBm (make image-sweep, 2026-12-24, commit 0dc39b9).
 
 5. Power states and sequencing
 ==============================
@@ -245,45 +265,107 @@ synthesised netlist at gate level in Icarus (section 9).
 6. Trim procedure
 =================
 
-The notch is trimmed once for each part with the amplifier on and a tone at
-3.5 GHz into the pad, watching the image at the mixer input.
+The notch is trimmed once for each part and channel with the amplifier on
+and a tone at the channel's image into the pad, watching the image at the
+mixer input. With the 0.85 GHz IF and a low-side LO the image lies 1.7 GHz
+below the wanted channel, from 3.48 GHz (channel 36) to 3.62 GHz (channel 64).
 
-1. Set tail_trim to 16 and search cap_trim by bisection for the deepest
-   notch nearest 3.50 GHz. The bank's code steps are monotonic after
-   extraction (the trap sign-off's bank_monotonic row), so bisection holds.
+1. Set tail_trim to 16 and search cap_trim by bisection for the notch
+   nearest the image. The bank's code steps are monotonic after extraction
+   (the trap sign-off's bank_monotonic row), so bisection holds.
 2. At that cap_trim, step tail_trim from 0 to 31 and keep the code of the
-   lowest image gain from 3.49 to 3.51 GHz.
+   lowest image gain over the image +-10 MHz.
 3. At that tail_trim, try cap_trim 4 codes either side and keep the best.
 
-This is the search that every bench runs in its own deck. At the five
-corners it settles at the codes below, from the ac bench's runs on the
-drawn cells extracted with the wire loads, at least 23 codes from either
-end of the bank.
-
-The trim codes found at each corner are listed below, from the ac bench in
-the same run.
+This is the search that every bench runs in its own deck, for the 5.2 GHz
+channel (channel 40, image 3.50 GHz) unless the bench names another. The
+codes found for each channel from 36 to 64 at the five corners are listed
+below, from ``make channels`` on commit 0dc39b9 on 2026-12-24 (design notes,
+section 8.1). Each cell gives cap_trim, tail_trim and the rejection in dB at
+those codes, which is the gain at the wanted channel less the highest gain
+within 10 MHz of its image. Every cap code lies at least 11 codes from
+either end of the bank, and the lowest rejection is 49.8 dB.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - cap_trim
-     - tail_trim
-   * - tt
-     - 56
-     - 20
-   * - ss_cold
-     - 26
-     - 25
-   * - ss_hot
-     - 26
-     - 29
-   * - ff_cold
-     - 103
-     - 14
-   * - ff_hot
-     - 104
-     - 16
+   * - Channel
+     - Wanted
+     - Image
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 36
+     - 5.18 GHz
+     - 3.48 GHz
+     - 67 / 17 / 55.8
+     - 37 / 22 / 56.4
+     - 34 / 25 / 56.1
+     - 116 / 12 / 50.8
+     - 116 / 14 / 52.4
+   * - 40
+     - 5.20 GHz
+     - 3.50 GHz
+     - 63 / 17 / 56.5
+     - 34 / 22 / 53.6
+     - 31 / 24 / 52.8
+     - 108 / 12 / 50.4
+     - 108 / 14 / 53.3
+   * - 44
+     - 5.22 GHz
+     - 3.52 GHz
+     - 57 / 16 / 54.7
+     - 31 / 21 / 54.5
+     - 28 / 24 / 56.2
+     - 102 / 11 / 50.2
+     - 101 / 13 / 52.8
+   * - 48
+     - 5.24 GHz
+     - 3.54 GHz
+     - 53 / 16 / 56.6
+     - 27 / 20 / 54.7
+     - 24 / 23 / 53.8
+     - 95 / 11 / 50.4
+     - 95 / 13 / 54.0
+   * - 52
+     - 5.26 GHz
+     - 3.56 GHz
+     - 49 / 16 / 55.6
+     - 24 / 20 / 53.0
+     - 21 / 23 / 55.0
+     - 89 / 11 / 50.5
+     - 88 / 13 / 53.3
+   * - 56
+     - 5.28 GHz
+     - 3.58 GHz
+     - 45 / 15 / 55.2
+     - 20 / 20 / 52.9
+     - 18 / 22 / 53.8
+     - 83 / 10 / 50.6
+     - 83 / 12 / 53.5
+   * - 60
+     - 5.30 GHz
+     - 3.60 GHz
+     - 41 / 15 / 55.6
+     - 18 / 19 / 50.5
+     - 16 / 21 / 52.2
+     - 76 / 10 / 49.8
+     - 76 / 12 / 53.3
+   * - 64
+     - 5.32 GHz
+     - 3.62 GHz
+     - 37 / 15 / 54.3
+     - 15 / 19 / 50.8
+     - 13 / 21 / 53.1
+     - 71 / 10 / 50.8
+     - 71 / 12 / 53.5
+
+The channels bench of the sign-off runs the same search for channels 36
+and 64 at every corner and holds each channel's rejection to at least
+35 dB and its cap code to at least 8 codes from either end of the bank
+(section 4).
 
 7. Behavioural model
 ====================
@@ -291,39 +373,56 @@ the same run.
 model/zanotch_model.sv is a real-number SystemVerilog model for the chip's
 top-level simulations. It carries the wanted and the image tone as real
 amplitudes, from the pad (wanted_in, image_in) to the mixer input
-(wanted_out, image_out), and has the macro's logic ports. Its logic is the
-sequencer's own RTL. The gain at each tone is the magnitude of a product of
-three block figures, each a complex number from a short AC run of its own
-blocks at the corner:
+(wanted_out, image_out), and has the macro's logic ports and a channel
+input. Its logic is the sequencer's own RTL. The gain at each tone is the
+magnitude of a product of block figures, each a complex number from a short
+AC run of its own blocks at the corner:
 
 * gm, the input stage's transconductance from the pad into an AC-grounded
   collector,
-* share, the part of Q1's current that reaches Q2's emitter against the
-  trap's admittance at the cascode node, with the pair on and with it off,
+* share, the part of Q1's current that reaches Q2's collector, which is
+  pass x Zt / (Zt + node), where node is the cascode node's impedance
+  without the trap, pass the part of a current into that node that reaches
+  Q2's collector, and Zt the trap's impedance,
 * load, the collector's transimpedance into the mixer input.
 
-The rejection is the gain at 5.2 GHz less the highest gain at 3.49, 3.50
-and 3.51 GHz. After load_en the gain follows the load supply's first-order
-settling, and after negr_en the share moves from its pair-off to its pair-on
-figure with the pair's own time constant, so the model's rejection when ready
-rises can be judged. The model also brings out the sequencer's enables and
-its present gain_db, rejection_db and settled_rejection_db for benches.
+gm, node, pass and load are read on 10 MHz grids from 3.44 to 3.68 GHz and
+from 5.12 to 5.36 GHz and interpolated. The trap follows the trim pins as
+they are set. Zt is C_a in series with the bank's resistance and
+capacitance at the applied cap_trim, from one run of notch_capbank alone over
+all 128 codes, and with the coil and the pair at the applied tail_trim. The
+coil and pair's impedance is the trap's own, less C_a and the bank, from runs
+of the trap at every sixteenth cap code, at code 127 and at the trimmed code,
+at each of the 32 tail codes and with the pair off. Between those cap codes
+it is taken by the bank's capacitance. So a simulation that steps the codes
+or changes channel sees the notch move.
+
+The channel input takes the 802.11a channel number (36 to 64, 0 for channel
+40 at 5.20 GHz). The wanted tone is at 5.000 GHz plus 5 MHz times the
+channel and the image 1.7 GHz below it. The rejection is the gain at the
+wanted tone less the highest gain over the image +-10 MHz. After load_en
+the gain follows the load supply's first-order settling, and after negr_en
+the share moves from its pair-off to its pair-on figure with the pair's own
+time constant, so the model's rejection when ready rises can be judged. The
+model also brings out the sequencer's enables and its present gain_db,
+rejection_db and settled_rejection_db for benches.
 
 The parameters come from a text file given by the PARAMS parameter, one
 name and value to a line. The model stops at time zero if the file is
 missing, a line does not parse or a figure is absent. The model bench
-(benches/model.py) writes one file for each corner from its own trim search
-and block runs, and model/params_tt.txt is the typical one, remade by
-``make model-params``. The figures hold at the trim codes written in the file,
-and the model warns when bias_en rises with other codes on its trim pins.
+(benches/model.py) writes one file for each corner from its own trim
+searches and block runs, and model/params_tt.txt is the typical one, remade
+by ``make model-params``.
 
 The model bench also runs the whole circuit's AC gain at 5.2 GHz at the same
 codes, in a separate simulation, and prints the difference as gain_error_db.
-Its figures at each corner are listed below, from the clean-clone
-``.ci/run`` of commit 94faf9f on 2026-12-24. wakeup_us is the model's time
-from enable to within 1 dB of its final gain. The block runs carry the same
-route estimates as the macro, and the pair's time constant is taken with the
-trap in place.
+Its figures at each corner are listed below, from the sign-off of commit
+0dc39b9 on 2026-12-24, run from the working tree. wakeup_us is the model's
+time from enable to within 1 dB of its final gain. The block runs carry the
+same route estimates as the macro, and the pair's time constant is taken
+with the trap in place. The model's rejection for channels 36, 40 and 64
+was within 0.5 dB of the circuit's at every corner, each at its own codes
+(design notes, section 8.3).
 
 .. list-table::
    :header-rows: 1
@@ -336,40 +435,40 @@ trap in place.
      - Load supply tau
      - Pair tau
    * - tt
-     - 30.34
-     - 0.11
-     - 55.98
-     - 0.362
+     - 30.30
+     - 0.12
+     - 56.57
+     - 0.363
      - 34.6 ns
-     - 9.0 ns
+     - 5.2 ns
    * - ss_cold
-     - 28.51
-     - 0.06
-     - 54.51
-     - 0.367
+     - 28.46
+     - 0.03
+     - 54.05
+     - 0.365
      - 43.1 ns
-     - 14.7 ns
+     - 8.2 ns
    * - ss_hot
-     - 27.12
-     - 0.16
-     - 55.99
-     - 0.368
+     - 27.03
+     - 0.15
+     - 52.65
+     - 0.366
      - 40.1 ns
-     - 12.5 ns
+     - 7.1 ns
    * - ff_cold
-     - 29.46
+     - 29.43
      - 0.27
-     - 50.41
-     - 0.263
+     - 50.00
+     - 0.268
      - 29.9 ns
-     - 6.9 ns
+     - 4.2 ns
    * - ff_hot
-     - 28.76
+     - 28.72
      - 0.23
-     - 51.73
-     - 0.271
+     - 53.19
+     - 0.286
      - 28.2 ns
-     - 6.4 ns
+     - 4.2 ns
 
 With the load tank's capacitor doubled (the planted fault of section 10),
 the model's gain at tt falls to 14.1 dB and the circuit's to 14.1 dB in the
@@ -387,18 +486,20 @@ Q1, so Q1's collector and Q2's emitter share one Metal2 sheet that runs
 about 8 um to the cascode port at the right edge, where the bank abuts.
 Q1's emitter leaves on TopMetal2, 4.9 um wide and 5.6 um long. Cq2 (3 pF)
 lies directly above Q2 with Rfeed (20 Ohm) at its far side, and Ctank sits
-on Cout at the col port, with a grounded strip between them and Cdc. The pair's NMOS are one common-centroid
-row of ABBA halves of 12 fingers with a dummy finger at each end in a
-substrate tap ring, and the PMOS current DAC is an array of 2 um by 1 um
-units with each bit mirrored about the array's centre and a ring of dummy
-units. The bank's 127 unit capacitors form one 16 by 8 common-centroid array
-inside a ring of dummy units, with C_a and C_fix beside it. The rest of the
+on Cout at the col port, with a grounded strip between them and Cdc. The pair's two 60 um NMOS are one
+common-centroid row of ABBA halves of 6 fingers, with a 60 um gate
+capacitor on x at one end and one on y at the other, and a dummy finger at
+each end, in a substrate tap ring. The PMOS current DAC is an array of 2 um
+by 1 um units of 20 uA with each bit mirrored about the array's centre and a
+ring of dummy units. The bank's 127 unit capacitors of 3.6 um form one 16 by
+8 common-centroid array inside a ring of dummy units, with C_a and C_fix
+(four units of 16.8 um) beside it. The rest of the
 macro (the bias, the level shifters and the four coils) is not drawn yet.
 
 The size and wiring of each drawn cell are listed below, from ``signoff run
-signoff/trap.toml`` in the clean-clone ``.ci/run`` of commit 94faf9f on
-2026-12-24. Every cell has no DRC error in the kit's KLayout deck and
-matches its schematic in LVS.
+signoff/trap.toml`` on commit 0dc39b9 on 2026-12-24, run from the working
+tree, with the device count of netgen's LVS report. Every cell has no DRC
+error in the kit's KLayout deck and matches its schematic in LVS.
 
 .. list-table::
    :header-rows: 1
@@ -407,22 +508,22 @@ matches its schematic in LVS.
      - Size
      - Area
      - Wiring capacitance
-     - Devices matched
+     - Devices in LVS
    * - notch_capbank
-     - 186.0 x 86.2 um
-     - 16033 um2
-     - 713.3 fF
-     - 26 (parallel units merged)
+     - 185.4 x 86.3 um
+     - 16000 um2
+     - 743.2 fF
+     - 39
    * - negr_pair
      - 134.9 x 206.4 um
      - 27835 um2
-     - 1483.1 fF
-     - 71 (parallel fingers merged)
+     - 1499.0 fF
+     - 86
    * - lna_core
      - 126.0 x 70.0 um
      - 8820 um2
      - 138.6 fF
-     - 8
+     - 16
 
 Each cell also has a row of its own, simulated with that cell extracted and
 its fixture alone at the five corners, as listed below.
@@ -434,9 +535,7 @@ bank_monotonic is the smallest step of the bank's capacitance at y over all
 stay monotonic, and a step above half the mean keeps a margin for the
 coupling of the unit straps. pair_settling is the time for the pair's
 current to come within 1 % of its final value after negr_en at tail code
-31, against the 100 ns from negr_en to ready. The wiring on x and y to
-fixed nodes is 135.7 fF and 162.1 fF, 19 % apart, and y has 129.8 fF more
-to the bank's own switch nodes.
+31, against the 100 ns from negr_en to ready.
 
 .. figure:: layout_notch_capbank.png
 

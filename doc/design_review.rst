@@ -289,21 +289,25 @@ below.
        at ss_hot, and channel 36's at 113 and 114 at ff. Mismatch or the
        wire loads of S2 can push a code off the end of the bank.
      - medium, beyond the specification
-     - Not in this release, whose rows hold the 5.2 GHz channel. The
-       bank's span grows in the later work on the channels.
-     - the 5.2 GHz channel's cap code at every corner, at least 8 codes
-       from either end of the bank (ac bench). Channels 36 and 64 get
-       project rows in the later work on the channels.
+     - The bank's unit grows from 3.4 to 3.6 um and C_fix is re-centred at
+       16.8 um, so every channel from 36 to 64 trims at least 8 codes from
+       either end at every corner (design notes, section 1.35).
+     - the project rows channel36_rejection, channel64_rejection,
+       channel36_code_margin and channel64_code_margin at every corner
+       (channels bench), and ``make channels`` for channels 36 to 64
    * - S4
      - With the -30 dBm wanted tone and a -20 dBm image, the rejection from
        a two-tone transient fell to 36.5 dB at ff_cold, and to 33.1 dB with a
        -15 dBm image, because the pair's negative resistance falls with
        its swing.
      - medium
-     - Not in this release. The pair's reach at a -20 dBm image is sized in
-       the later work on large images (see Q4 for the level).
-     - a two-tone project row at every corner in the later work on large
-       images
+     - The pair is narrowed to 60 um a device with a DAC of twice the
+       current, so it reaches the same negative resistance at more current
+       (design notes, section 1.36). The row holds a -20 dBm image (see Q4
+       for the level).
+     - the project row large_image_rejection at every corner (two_tone
+       bench), and ``make image-sweep`` from -40 to -10 dBm at tt and
+       ff_cold
 
 5. Findings on the revised plan, second round
 =============================================
@@ -312,8 +316,8 @@ The new parts of the architecture (the power-down-from-on bench, the wire
 loads, the drawn lna_core, the channels and large images, and the CPU budget)
 were read by a reviewer who had no part in them, with runs on the extracted
 trap. Each finding was fixed in the architecture. Item Q1 is built in the
-drawn lna_core; items Q3 and Q4 are built in the later work on the channels
-and large images.
+drawn lna_core, and items Q3 and Q4 in the work on the channels and large
+images.
 
 .. list-table::
    :header-rows: 1
@@ -353,18 +357,23 @@ and large images.
        to 3.173 GHz at ss_cold, not 280 MHz of span, with 4.4 to 8.6 MHz
        steps near the top. About 15 MHz is missing for channel 64 at ss.
      - medium
-     - The architecture restates the span and step from the sweep. C_fix
-       and the span are set in the later work on the channels.
-     - the channel rows of the later work on the channels
+     - The architecture restates the span and step from the sweep. The unit
+       grows to 3.6 um, which spans 3.777 to 3.166 GHz at ss_cold, and C_fix
+       is re-centred with the loop's route inductance in place (design
+       notes, section 1.35).
+     - the channel rows, with each band-edge channel's code distance from
+       the nearer end of the bank
    * - Q4
      - At ff_cold a -15 dBm image asks for 18.7 mA peak through the trap,
        twice Q1's 8.9 mA, and about 3.8 mA of fundamental current from the
        pair against 2.0 mA at full scale.
      - medium
      - The large-image row holds 35 dB with a -20 dBm image, and the
-       rejection from -40 to -10 dBm becomes a datasheet curve.
-     - the large-image row and make image-sweep of the later work on large
-       images
+       rejection from -40 to -10 dBm is a datasheet curve. The pair's
+       trimmed current is 2.7 to 5.0 mA over the corners, up from 1.9 to
+       3.1 mA.
+     - large_image_rejection, and ``make image-sweep``, whose record is in
+       the design notes (section 8.2)
    * - Q5
      - The recorded sign-offs took 947 to 1204 s on 8 cores with the
        wakeup bench at up to 21 minutes a corner, and pd_from_on run to its

@@ -810,6 +810,125 @@ the same nodes at 0 V, which cured its cut-down deck at ss_cold; it then ran
 at the five corners (0.044 to 0.877 uA). With both, the fault's ac bench
 at tt gave 23.3 dB of rejection in a copy with the fault.
 
+1.35 Channel 64's image off the top of the bank
+-----------------------------------------------
+
+With the 3.4 um unit and C_fix's four units at 17.2 um, a trim search for
+channel 64's image (3.62 GHz) ended near cap code 4 at ss_cold, and one for
+channel 36's image (3.48 GHz) near code 111 at ff_cold. The notch moves as
+one over the root of the capacitance, so the steps near code 0 at ss are 4.4
+to 8.6 MHz and no single re-centring of C_fix kept both ends 8 codes in. The
+unit was grown to 3.6 um at the same 5.2 um pitch, about 12 % more
+capacitance a code, and the notch at ss_cold then runs from 3.777 GHz
+(code 0) to 3.166 GHz (code 127), against 3.649 to 3.162 GHz before, at tail
+code 25. The larger plate ran 0.1 um past the TopMetal1 sheet beside the
+C_fix strip (TM1.b) and cut TopVia1's enclosure at the dummy ring to 0.39 um
+(TV1.d), so the sheet's edges now follow the outer units' top plates.
+
+The notch falls about 70 MHz per um of C_fix's side at ss_cold near code 20
+and 34 MHz per um at ff_cold near code 110, which is 10.6 and 13.7 codes per
+um at the two band edges. C_fix was re-centred twice with that figure, to
+16.0 um on the old pair and to 16.8 um after the pair of section 1.36, which
+moved the 3.50 GHz codes 6 to 16 codes up. The smallest code step is 0.60 to
+0.64 of the mean step, and with C_fix at 16.0 um the wiring on x and y to
+fixed nodes was 135.7 and 160.3 fF, 18 % apart.
+
+With the larger unit on the old switches, the tail search at ss_hot ended at
+tail code 31 for the 3.50 GHz channel and channels 36 and 40, where the image
+was still 0.9 dB deeper than at code 30. The larger unit raises the switches'
+share of the trap's loss by about 12 %. The pair of section 1.36 doubled the
+DAC's step, so these corners now trim at tail codes 21 to 26.
+
+1.36 Notch compressed by a large image
+--------------------------------------
+
+With the -30 dBm wanted tone at 5.2 GHz and a -20 dBm image at 3.5 GHz from
+one 50 Ohm source, the two-tone bench read 34.54 dB of rejection at ff_cold
+on the drawn core (codes 103 and 14), below the 35 dB of the large-image row,
+and 44.54 dB at tt. The pair of two 120 um devices reached its small-signal
+negative resistance at 1.9 to 3.1 mA over the corners, and a switched pair
+gives at most (4/pi) times half its current at the image. The pair was
+narrowed to 60 um a device, so it needs more current for the same
+conductance, and the DAC's unit was doubled to 20 uA (M_sink 400 uA), with
+48 fixed units (0.96 mA) and a span of 0.96 to 5.92 mA in 160 uA steps. The
+trimmed current is then 2.7 to 5.0 mA. The narrower pair took capacitance
+off x and y, which raised the notch by 16 to 23 codes at ff_cold, so 60 um
+gate capacitors (M_cap_x, M_cap_y, source, drain and body on vss) were added
+at the row's ends and C_fix was re-centred (section 1.35).
+
+Other sizes were tried first, each at the corner named. Devices at
+L = 0.26 um, or the 120 um pair with a doubled DAC, trimmed at cap code 4 and
+tail code 0 at ff_cold, with too much gate capacitance and too much current. A
+40 um pair lost depth at ss_hot (40.9 dB even with a -40 dBm image, against
+49.6 dB with vdd_core raised to 1.26 V in a cut-down deck), because the DAC's
+PMOS ran out of headroom under the pair's higher gate voltage. With 80 fixed
+units the trimmed tail code at ff_cold fell to 7, so far from the middle code
+that the cap search's 4-code window ended at its own edge and the
+small-signal rejection fell to 44.1 dB. Two inner DAC rows became dummies
+with the 48 fixed units, and the first layout with them shorted x, y and vdd
+through the edge rows' source-drain strap. The inner dummies now keep their
+drains on the columns, gates at vdd, and appear in the schematic as M_idle_x
+and M_idle_y.
+
+A 30 um pair in a netlist trial read 42.9 dB at ff_cold with the -20 dBm
+image but again starved the DAC at ss_hot. The next step in reach is a DAC
+unit with a lower saturation voltage (wider units at 10 uA), which means
+redrawing the array.
+
+The new pair costs in two other rows, both still met. The stability bench's
+kick case reads 0.589 mV at ff_cold in the sign-off of commit 0dc39b9,
+against 5.6e-4 mV with the old pair and a limit of 1 mV, and the power-down
+current at 85 C reads 1.114 uA at ff_cold, against 0.877 uA. The power from
+both rails at tt is 16.45 mW. The causes of the first two were not traced
+(the doubled M_sink's leakage and the gate capacitors' gate leakage are the
+likely share of the second).
+
+The two-tone bench projects the last 20 ns of a 40 ns run, two common periods
+of 5.2 and 3.5 GHz. At ff_cold an 80 ns run gave 37.590 dB over its last 20 ns
+and over its last 40 ns, against 37.576 dB from the 40 ns run, on the pair
+before C_fix's last re-centring.
+
+1.37 Model's trap run without an operating point
+------------------------------------------------
+
+The model bench's run of the trap alone (bank, pair, coil and routes, for
+the coil and pair's impedance at each tail code) failed its Newton steps from
+zero and spent the 500 DC iterations before gmin stepping, which then took
+about 1100 iterations with the 1 kOhm trim drive of the fixture. Driving the
+pins directly took 69, but the 1 kOhm drive moves the notch by about 8 MHz and
+stays. A nodeset on x and y in a cut-down trap deck did not help. Source
+stepping alone (noopiter, gminsteps=0) took 83 iterations at tt, but failed at
+ss_cold, where ngspice fell back to a transient operating point that never
+ended, because the trap with the pair on and its cascode node grounded is an
+oscillator. The trap run now sets rshunt=1e8 and itl1=30 in its own control
+block, and converges in about 170 iterations at tt and ss_cold. The shunts
+move the notch by 2 kHz and the residual loss by under 1 mOhm (1e7 moved the
+loss by 6.5 mOhm). A .option inside .if in the block deck applied to every
+run and broke the band runs, so the option is set in the control block.
+
+A note that ngspice writes to stderr ("Starting dynamic gmin stepping") once
+landed inside an echoed figure, so that the model bench read no
+circuit_gain_db at ss_cold and ff_cold. The bench now reads stdout and stderr
+from separate files and checks both for failures.
+
+A fit of one inductance and one loss for each tail code, made at a single cap
+code, put the notch up to 29 MHz off at the bank's ends, and the tail code
+alone moves the notch 10 to 30 MHz, so the model takes the coil and pair's
+impedance from runs at every sixteenth cap code, code 127 and the trimmed
+code (section 8).
+
+1.38 Wake-up run stopped at ff_hot with the narrower pair
+---------------------------------------------------------
+
+The first sign-off with the pair of section 1.36 and C_fix at 16.8 um
+(commit 0dc39b9) lost the wakeup bench at ff_hot: ngspice stopped with
+'timestep too small' on Q2 at 197.5 ns, as load_en rose and vcc_sw came up
+(the place of section 3's earlier stops). Every other run of that sign-off
+gave its figures. The failing run's own deck, cut at 260 ns, stopped at the
+same point in 113 s. On that cut-down deck, itl4=100 stopped at the same
+point, reltol=1e-4 ran through in 345 s, and a largest step of 20 ps ran
+through in 149 s. The wakeup bench now holds its steps to 20 ps.
+
 2. Noise contributions at ss_hot
 ================================
 
@@ -1591,3 +1710,120 @@ gain at 5.2 GHz and the tank's selectivity at 3.5 GHz did. Every ac figure
 still meets its row with a wide margin (lowest gain 24.65 dB against 18 dB,
 highest noise figure 3.01 dB against 5 dB and the 4 dB stretch, worst S11
 -12.29 dB against -8 dB, lowest rejection 51.03 dB against 35 dB).
+
+8. Channels and large images
+============================
+
+8.1 Trim table
+--------------
+
+``make channels`` runs the trim search of the datasheet's trim procedure
+for the image of each channel from 36 to 64 at the five corners, 40 runs of
+benches/channel.sp, and writes build/channels/table.md. Its table is given in
+the datasheet (section 6), from the run of commit 0dc39b9 on 2026-12-24, which
+took about 19 minutes of CPU. Every channel met 35 dB, the lowest being
+49.8 dB (channel 60, ff_cold), and every cap code lay at least 11 codes from
+either end of the bank (channel 36, ff_cold). Channel 40's codes are those
+of the ac bench and channels 36 and 64's those of the channels bench in the
+sign-off of the same commit.
+
+8.2 Rejection against image level
+---------------------------------
+
+``make image-sweep`` runs the two_tone bench at tt and ff_cold with the
+image from -40 to -10 dBm in 5 dB steps, the wanted tone at -30 dBm, each
+run after its own trim at 3.50 GHz. The table below is from its run of
+commit 0dc39b9 on 2026-12-24, 14 runs of about 50 s of CPU each. The curve
+is in the datasheet (section 4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Image level
+     - tt rejection
+     - tt wanted gain
+     - ff_cold rejection
+     - ff_cold wanted gain
+   * - -40 dBm
+     - 56.8 dB
+     - 29.57 dB
+     - 54.8 dB
+     - 30.07 dB
+   * - -35 dBm
+     - 56.3 dB
+     - 29.54 dB
+     - 53.6 dB
+     - 30.05 dB
+   * - -30 dBm
+     - 55.5 dB
+     - 29.47 dB
+     - 50.7 dB
+     - 29.99 dB
+   * - -25 dBm
+     - 53.2 dB
+     - 29.24 dB
+     - 45.3 dB
+     - 29.80 dB
+   * - -20 dBm
+     - 49.5 dB
+     - 28.63 dB
+     - 39.0 dB
+     - 29.26 dB
+   * - -15 dBm
+     - 46.0 dB
+     - 27.77 dB
+     - 33.9 dB
+     - 28.45 dB
+   * - -10 dBm
+     - 41.6 dB
+     - 27.18 dB
+     - 30.4 dB
+     - 27.89 dB
+
+The rejection at ff_cold falls fastest, because the trap there trims at the
+lowest tail code (12) and the pair's reach is smallest. The large-image row
+(-20 dBm) holds 39.0 dB there, 4 dB above its limit, where the pair before
+section 1.36 read 34.5 dB. Above -20 dBm the rejection is no longer set by
+the pair alone. Q1's own compression sets in near the large-image row's
+level: the gain of the wanted tone is 1 dB below its small-signal figure
+with an image of -19.6 dBm at tt and -18.8 dBm at ff_cold, where the image
+asks Q1 for a peak current near its bias. With a -15 dBm image the
+rejection is 33.9 dB at ff_cold and 46.0 dB at tt.
+
+8.3 Model against transistors on the channels
+---------------------------------------------
+
+The model bench trims the whole circuit for channels 40, 36 and 64 and
+compares the model's rejection at each channel's own codes with the
+circuit's. The table below is from the sign-off of commit 0dc39b9 (run from
+the working tree, not a clean clone). Each cell gives the model's rejection
+and the circuit's, in dB. The model is within 0.5 dB of the transistors at
+every corner and channel, and within 0.27 dB on gain at 5.2 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Channel 36
+     - Channel 40
+     - Channel 64
+   * - tt
+     - 55.79 / 55.81
+     - 56.57 / 56.47
+     - 54.62 / 54.26
+   * - ss_cold
+     - 56.19 / 56.44
+     - 54.05 / 53.55
+     - 51.15 / 50.82
+   * - ss_hot
+     - 55.83 / 56.09
+     - 52.65 / 52.85
+     - 53.09 / 53.12
+   * - ff_cold
+     - 50.50 / 50.76
+     - 50.00 / 50.42
+     - 50.52 / 50.79
+   * - ff_hot
+     - 52.16 / 52.40
+     - 53.19 / 53.33
+     - 53.51 / 53.50

@@ -128,7 +128,7 @@ Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under
 is the project's sign-off tool and is needed to build and check the
 project. It judges every figure against the locked limits of the
 specification, and only a run whose last line reads SIGNOFF PASS is signed
-off. `make plots` also needs matplotlib.
+off. `make plots` and `make image-sweep` also need matplotlib.
 
 ```
 make sim           # every transistor bench and the model bench at tt, then the table of results
@@ -137,6 +137,8 @@ make merged        # the trap cells' extracted netlists as the benches simulate 
 make model-params  # model/params_tt.txt from the model bench at tt
 make flow          # the sequencer through the stock OpenROAD flow into build/flow
 make plots         # the datasheet's curves into doc/
+make channels      # the trim table of channels 36 to 64 at the five corners
+make image-sweep   # rejection against image level at tt and ff_cold, and its curve
 make test          # build from source, unit tests, signoff run on signoff/*.toml, open items
 make release       # signoff run --release on signoff/*.toml: nothing may be open
 ```
@@ -170,12 +172,22 @@ emitter straps inside lna_core keep their inductance as series inductors
 at the cell's ports, since the extraction gives capacitance only. Nets that
 a route reaches inside lna_bias and level_shifter have a capacitor in the
 cell's schematic with the route's length beside it. The trap coil is cut to 0.93 nH for the 102 pH of
-route in the trap's loop, and the 5.2 GHz channel trims at cap codes 26 to
-104, at least 23 codes from either end of the bank.
+route in the trap's loop, and C_fix is set so that every channel's image
+from 3.48 to 3.62 GHz trims at least 8 codes from either end of the bank at
+every corner.
 
-The model bench (`benches/model.py`) runs its own trim search and the block
-AC runs and transients at each corner, writes the model's parameters, runs
-the model in Icarus and compares its gain with the whole circuit's. The
+The channels bench trims the macro for channel 36's image (3.48 GHz) and
+channel 64's (3.62 GHz) by the same search and holds each channel's
+rejection and its cap code's distance from the ends of the bank. The
+two_tone bench drives the trimmed macro with the -30 dBm wanted tone and a
+-20 dBm image from one 50 Ohm source and takes the rejection from the
+output's projections at both tones.
+
+The model bench (`benches/model.py`) runs its own trim searches and the
+block AC runs and transients at each corner, writes the model's parameters,
+runs the model in Icarus and compares its gain with the whole circuit's, and
+its rejection for channels 36, 40 and 64 with the circuit's at each
+channel's own codes. The
 logic bench (`tb/logic/run.sh`) runs the sequencer's Verilator bench around
 the model and its Icarus reset test, and also runs the same bench on the
 synthesised netlist at gate level in Icarus with the kit's cell models
@@ -197,8 +209,10 @@ Records too long for CI are make targets, and the design notes keep their
 results, failures too. `make crossings` runs the ac, stability, swing and pd
 benches and the drawn core's core_gain bench at six crossings of the
 specification's ranges, `make montecarlo` runs the ac bench with 100
-fixed-seed mismatch samples at tt and ff_cold, and `make pd-sweep` runs the
-pd bench over a grid of trim codes at ff_hot.
+fixed-seed mismatch samples at tt and ff_cold, `make pd-sweep` runs the
+pd bench over a grid of trim codes at ff_hot, `make channels` trims every
+channel from 36 to 64 at the five corners, and `make image-sweep` runs the
+two_tone bench from -40 to -10 dBm of image at tt and ff_cold.
 
 The clean-clone `.ci/run` of commit 94faf9f on 2026-12-24, the first with
 lna_core drawn and extracted, took 1200 s on 8 cores, of which the macro's
