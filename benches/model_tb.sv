@@ -98,20 +98,18 @@ module model_tb #(
         $display("wakeup_us = %.4f", settled_ns * 1e-3);
 
         // channels 36 and 64 at their own codes, the pair already settled
-        channel   = 8'd36;
-        cap_trim  = 7'(CAP_36);
-        tail_trim = 5'(TAIL_36);
-        #(10 * SAMPLE_NS);
-        $display("channel36_gain_db = %.4f", gain_db);
-        $display("channel36_rejection_db = %.4f", rejection_db);
-
-        channel   = 8'd64;
-        cap_trim  = 7'(CAP_64);
-        tail_trim = 5'(TAIL_64);
-        #(10 * SAMPLE_NS);
-        $display("channel64_gain_db = %.4f", gain_db);
-        $display("channel64_rejection_db = %.4f", rejection_db);
+        show_channel(36, CAP_36, TAIL_36);
+        show_channel(64, CAP_64, TAIL_64);
         $finish;
     end
+
+    task automatic show_channel(input int number, input int cap, input int tail);
+        channel   = 8'(number);
+        cap_trim  = 7'(cap);
+        tail_trim = 5'(tail);
+        #(10 * SAMPLE_NS);
+        $display("channel%0d_gain_db = %.4f", number, gain_db);
+        $display("channel%0d_rejection_db = %.4f", number, rejection_db);
+    endtask
 
 endmodule

@@ -138,7 +138,7 @@ npn13G2 devices the HBT corner.
 
 Every row of the specification, and the project's own rows, is listed below
 with its limit, its typical figure, its worst figure and where that was met,
-from the clean-clone ``.ci/run`` of commit 94faf9f on 2026-12-24. The
+from the clean-clone ``.ci/run`` of commit 125d3e6 on 2026-12-24. The
 Netlist column is the sign-off's own label. "schematic" marks the transistor
 rows, simulated with the three drawn cells (lna_core, notch_capbank,
 negr_pair) as extracted (section 8) and the cells that are not drawn yet
@@ -618,7 +618,7 @@ the clock gate back to stay_awake's clock pin, so the path from stay_awake
 into the clock stop and the clock gate's enable is not timed by the flow.
 It has most of a period for setup, and hold is met because stay_awake's
 clock arrives after the gate's, by reasoning rather than by timing.
-The flow's figures are listed below, from the clean-clone ``.ci/run`` of commit 94faf9f on 2026-12-24. Both
+The flow's figures are listed below, from the clean-clone ``.ci/run`` of commit 125d3e6 on 2026-12-24. Both
 slacks are hold slacks; the setup slack is above 18 ns at both corners.
 
 .. list-table::
@@ -647,15 +647,14 @@ by ``signoff run signoff/trap.toml``. ``.ci/run`` runs both from a clean
 clone, and ``make release`` runs both again with ``--release``, which bars
 any open item.
 
-The clean-clone ``.ci/run`` of commit 94faf9f on 2026-12-24 took 1200 s on
-8 cores, of which the macro's spec check took 1016 s and its fault runs
-114 s, and ended SIGNOFF PASS on both configurations; its figures are the
-ones quoted here. It is the first run with lna_core drawn and simulated
-extracted, and the sign-off's notes list only lna_bias, the level shifters
-and the kit's buffer cells as simulated from their netlists. The macro's
-benches take about 125 minutes of CPU, one thread a run, so a machine with
-2 cores is expected to need about 63 minutes for the spec check.
-``make release`` was not run on this commit.
+The clean-clone ``.ci/run`` of commit 125d3e6 on 2026-12-24 took 1315 s on
+8 cores, of which the macro's spec check took 1055 s and its fault runs
+198 s, and ended SIGNOFF PASS on both configurations; its figures are the
+ones quoted here unless a section names another run. It is the first run
+with the channel rows, the large-image row, the wider bank and the narrower
+pair. The macro's benches take about 135 minutes of CPU, one thread a run,
+so a machine with 2 cores is expected to need about 68 minutes for the spec
+check. ``make release`` was not run on this commit.
 
 Four faults are planted as patches and each must be caught. The table
 below gives what caught each in that run.
@@ -668,13 +667,13 @@ below gives what caught each in that run.
      - Figure under the fault
    * - the pair wired diode-connected, in schematic and layout
      - image_rejection
-     - 17.3 dB at ff_cold
+     - 17.1 dB at ff_cold
    * - the load tank's capacitor doubled, in schematic and layout
      - gain
-     - 10.3 dB at ss_hot
+     - 10.2 dB at ss_hot
    * - the load tank's capacitor doubled, in schematic and layout
      - model_gain
-     - 10.5 dB at ss_hot
+     - 10.4 dB at ss_hot
    * - the pair's cross-coupling swapped in its layout script
      - LVS of negr_pair
      - devices wired differently
@@ -683,9 +682,13 @@ below gives what caught each in that run.
      - 1564 failed checks, RTL and gates together
 
 No row is open and the list of open items (signoff/pending) is empty.
+The project's own rows for the channels (channel36_rejection,
+channel64_rejection and the two code margins) and for a large image
+(large_image_rejection) are met at the five corners.
 powerdown_from_on, the project's own row for the power-down current reached
 from on through the sequencer, is met at the five corners at 85 C, at
-0.22 uA at tt and 0.89 uA at ff. What the sign-off does not cover yet is
+0.32 uA at tt and 1.15 uA at ff, up from 0.22 and 0.89 uA with the wider
+pair (design notes, section 1.36). What the sign-off does not cover yet is
 named in sections 1 and 8 and in the design notes (section 7): lna_bias
 and the level shifters are simulated from their schematics with wire loads
 estimated from a floorplan rather than extracted, the inductance of every

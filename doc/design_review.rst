@@ -386,4 +386,6 @@ images.
      - the README's record of the sign-off's duration and cores: the
        clean-clone run of commit 66255be took 1235 s on 8 cores, with the
        wakeup bench at up to 8.1 minutes a corner and pd_from_on at up
-       to 3.0
+       to 3.0 minutes. With lna_core extracted, the channel rows and the
+       large-image row (one level), the clean-clone run of commit 125d3e6
+       took 1315 s

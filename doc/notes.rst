@@ -834,10 +834,11 @@ moved the 3.50 GHz codes 6 to 16 codes up. The smallest code step is 0.60 to
 fixed nodes was 135.7 and 160.3 fF, 18 % apart.
 
 With the larger unit on the old switches, the tail search at ss_hot ended at
-tail code 31 for the 3.50 GHz channel and channels 36 and 40, where the image
+tail code 31 for channels 36 and 40 (40 is the 5.2 GHz channel), where the image
 was still 0.9 dB deeper than at code 30. The larger unit raises the switches'
 share of the trap's loss by about 12 %. The pair of section 1.36 doubled the
-DAC's step, so these corners now trim at tail codes 21 to 26.
+DAC's step, and ss_hot now trims at tail codes 21 to 25 for every channel
+(make channels).
 
 1.36 Notch compressed by a large image
 --------------------------------------
@@ -1080,17 +1081,20 @@ fast and hot at low supply, and slow MOS against bcs passives and HBT, fast
 MOS against wcs, each cold and hot). The pd bench runs at 85 C at every
 crossing, as its row does. The table below gives the figures with
 lna_core, notch_capbank and negr_pair extracted and the wire loads of
-section 7, from ``make crossings`` in the clean clone of commit 94faf9f on
-2026-12-24, after its ``.ci/run``. Every figure meets its row, core_gain's
-current gain is at least 7.82 against 7, and the cap codes lie 26 or more
-from either end of the bank. The first ``make crossings`` with lna_core
+section 7, from ``make crossings`` on the working tree of commit 125d3e6 on
+2026-12-24, with the wider bank and the narrower pair (sections 1.35 and
+1.36). Every figure meets its row, core_gain's current gain is at least
+7.82 against 7, and the cap codes lie 21 or more from either end of the
+bank. The crossings of commit 94faf9f, before the bank and the pair changed,
+gave gain from 27.2 to 29.6 dB and rejection from 51.6 to 55.3 dB at cap
+codes 26 to 103. The first ``make crossings`` with lna_core
 extracted, on the working tree before that commit, lost the stability
 bench at ff_wcs_cold (section 1.33). The first ``make crossings`` with the
 wire loads, with a plain resistor across each route's inductance, lost the
 pd bench's operating point at the three ss crossings (section 1.25), and
 the run at commit 1de740a lost the stability bench's bias-off case at
-ss_bcs_hot (section 1.27). The power-down from on bench was not run at the
-crossings.
+ss_bcs_hot (section 1.27). The power-down from on, channels and two_tone
+benches were not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -1107,70 +1111,70 @@ crossings.
      - pd current_ua
      - core current_gain
    * - ss_cold_high: ss, wcs, wcs, -40 C, 1.89 V, 1.26 V
-     - 26, 20
+     - 34, 17
      - 28.7
-     - 53.2
+     - 53.4
      - -14.6
-     - 1.87
-     - 1.4e-6
-     - 3.8e-4
+     - 1.88
+     - 1.9e-4
+     - 3.5e-4
      - 1.224
-     - 0.048
+     - 0.068
      - 9.63
    * - ff_hot_low: ff, bcs, bcs, 85 C, 1.71 V, 1.14 V
-     - 103, 20
+     - 105, 17
      - 28.8
-     - 54.3
-     - -17.5
-     - 2.22
-     - 4.6e-5
-     - 4.4e-4
-     - 1.181
-     - 0.82
+     - 55.0
+     - -17.4
+     - 2.23
+     - 4.3e-5
+     - 4.5e-4
+     - 1.178
+     - 1.04
      - 10.91
    * - ss_bcs_cold: ss, bcs, bcs, -40 C, 1.71 V, 1.14 V
-     - 103, 19
+     - 106, 17
      - 29.6
-     - 51.6
-     - -17.7
-     - 1.40
-     - 7.8e-7
-     - 5.5e-4
-     - 1.352
-     - 0.044
+     - 52.8
+     - -17.6
+     - 1.41
+     - 4.9e-5
+     - 5.9e-3
+     - 1.348
+     - 0.063
      - 14.37
    * - ss_bcs_hot: ss, bcs, bcs, 85 C, 1.71 V, 1.14 V
-     - 103, 21
-     - 28.9
-     - 54.9
-     - -17.5
-     - 2.21
+     - 99, 19
+     - 28.8
+     - 52.5
+     - -17.4
+     - 2.22
      - 4.2e-5
      - 6.5e-4
-     - 1.176
-     - 0.044
+     - 1.174
+     - 0.063
      - 10.91
    * - ff_wcs_cold: ff, wcs, wcs, -40 C, 1.89 V, 1.26 V
-     - 27, 19
+     - 35, 16
      - 28.6
      - 53.2
      - -14.6
-     - 1.87
-     - 1.1e-5
-     - 4.0e-4
+     - 1.88
+     - 2.6e-5
+     - 3.5e-4
      - 1.236
-     - 0.88
+     - 1.11
      - 9.63
    * - ff_wcs_hot: ff, wcs, wcs, 85 C, 1.89 V, 1.26 V
-     - 27, 23
-     - 27.2
-     - 55.3
+     - 35, 19
+     - 27.1
+     - 54.4
      - -12.4
-     - 2.97
-     - 3.4e-5
-     - 2.4e-4
+     - 3.00
+     - 3.3e-5
+     - 2.7e-4
      - 1.264
-     - 0.88
+     - 1.11
      - 7.82
 
 At commit 1de740a, before lna_core was drawn, the same crossings gave gain
@@ -1244,11 +1248,12 @@ gives the worst sample of each figure.
 6. Run times
 ============
 
-The time of one run of each of the three longest benches is listed below
-for each corner, from the clean-clone ``.ci/run`` of commit 94faf9f on
-2026-12-24, read from the times of each run's files. Every run used one
-thread and the runs shared the 8 cores, eight at a time. The pd_from_on
-bench runs at 85 C, and the wakeup bench to 0.8 us (section 3).
+The time of one run of each of the longest benches, and of the two benches
+of the channels and the large image, is listed below for each corner, from
+the clean-clone ``.ci/run`` of commit 125d3e6 on 2026-12-24, read from the
+times of each run's files. Every run used one thread and the runs shared the
+8 cores, eight at a time. The pd_from_on bench runs at 85 C, and the wakeup
+bench to 0.8 us (section 3) with its steps held to 20 ps (section 1.38).
 
 .. list-table::
    :header-rows: 1
@@ -1257,43 +1262,57 @@ bench runs at 85 C, and the wakeup bench to 0.8 us (section 3).
      - wakeup
      - swing
      - pd_from_on
+     - channels
+     - two_tone
    * - tt
-     - 7.7 min
-     - 4.6 min
-     - 2.8 min
-   * - ss_cold
      - 7.5 min
      - 5.0 min
      - 2.9 min
+     - 1.0 min
+     - 0.8 min
+   * - ss_cold
+     - 7.6 min
+     - 5.3 min
+     - 2.8 min
+     - 1.0 min
+     - 0.8 min
    * - ss_hot
-     - 7.5 min
-     - 4.4 min
-     - 2.9 min
+     - 7.2 min
+     - 4.9 min
+     - 2.7 min
+     - 1.2 min
+     - 0.8 min
    * - ff_cold
-     - 7.8 min
-     - 5.1 min
-     - 2.9 min
+     - 7.6 min
+     - 5.2 min
+     - 3.0 min
+     - 1.1 min
+     - 0.9 min
    * - ff_hot
      - 7.7 min
-     - 4.8 min
-     - 2.8 min
+     - 5.2 min
+     - 3.0 min
+     - 1.2 min
+     - 0.9 min
 
-The macro's benches took 125 minutes in all: wakeup 38, stability 29 (five
-corners and ten samples at 1.9 to 2.0 minutes each, with the kick case),
-swing 24, pd_from_on 14, ac 8.4 (fifteen runs), model 3.3, pd 3.0, iip3
-1.8, logic 1.5 and flow 1.0. The spec check took 1016 s on 8 cores in that
-run. Before lna_core was drawn (the ``make release`` run of commit 66255be)
-the benches took 109 minutes; the stability bench's kick case added most
-of the difference.
+The macro's benches took 137 minutes in all: wakeup 38, stability 29 (five
+corners and ten samples at 1.8 to 2.1 minutes each, with the kick case),
+swing 26, pd_from_on 14, ac 7.7 (fifteen runs), model 7.0 (its own wall
+time, 1.2 to 1.7 minutes a corner, with two ngspice at a time for the
+circuit's three trim searches), channels 5.4, two_tone 4.1, pd 2.9, iip3
+1.7, logic 0.9 and flow 1.0. The spec check took 1055 s on 8 cores in that
+run and the fault runs 198 s, and the whole ``.ci/run`` 1315 s. Before the
+channel and large-image benches (the clean-clone run of commit 94faf9f) the
+benches took 125 minutes and the run 1200 s.
 
-The wakeup runs read wakeup_us 0.38, 0.39, 0.39, 0.21 and 0.21 us and
-rejection_at_ready_db 45.61, 44.83, 48.94, 40.42 and 42.22 dB at tt, ss_cold,
-ss_hot, ff_cold and ff_hot, with ready_us 0.462 us at each. At tt the pair
-now raises the gain at 5.2 GHz by 1.09 dB (the model's share with the pair
-on against off), so the gain comes within 1 dB of its final figure only
-after negr_en, at 0.38 us, where it came within 1 dB with the load supply
-before the wire loads, at 0.21 us. The model put tt at 0.36 us before and
-after.
+The wakeup runs read wakeup_us 0.38, 0.39, 0.38, 0.21 and 0.21 us and
+rejection_at_ready_db 47.71, 46.02, 46.56, 42.45 and 43.39 dB at tt, ss_cold,
+ss_hot, ff_cold and ff_hot, with ready_us 0.462 us at each. In the run of
+commit 94faf9f, with the wider pair, the pair raised the gain at 5.2 GHz
+by 1.09 dB at tt (the model's share with the pair on against off), so the
+gain came within 1 dB of its final figure only after negr_en, at 0.38 us,
+where it came within 1 dB with the load supply before the wire loads, at
+0.21 us. The model put tt at 0.36 us before and after.
 
 7. Floorplan and wire loads
 ===========================
