@@ -39,9 +39,9 @@ set image_hz = 3.48e9
 .include $ROOT/benches/trim_search.spice
 
 .control
-ac lin 21 3.47e9 3.49e9
+ac lin 21 $image_low $image_high
 let gain = vdb(rf_out) - vdb(rf_in)
-meas ac image_worst max gain from=3.47e9 to=3.49e9
+meas ac image_worst max gain from=$image_low to=$image_high
 set image_36 = "$&image_worst"
 
 ac lin 1 5.18e9 5.18e9
@@ -66,9 +66,9 @@ set image_hz = 3.62e9
 .include $ROOT/benches/trim_search.spice
 
 .control
-ac lin 21 3.61e9 3.63e9
+ac lin 21 $image_low $image_high
 let gain = vdb(rf_out) - vdb(rf_in)
-meas ac image_worst max gain from=3.61e9 to=3.63e9
+meas ac image_worst max gain from=$image_low to=$image_high
 set image_64 = "$&image_worst"
 
 ac lin 1 5.32e9 5.32e9
