@@ -912,6 +912,15 @@ landed inside an echoed figure, so that the model bench read no
 circuit_gain_db at ss_cold and ff_cold. The bench now reads stdout and stderr
 from separate files and checks both for failures.
 
+The first cut of the model took the cascode node's impedance from
+v(b_cas) of a source that draws current out of the node, so its sign was
+wrong and gain_error_db read 1.14 dB at tt. With the sign mended it reads
+0.11 dB. Icarus 13 also refused $sscanf and case on an element of a string
+array ("get_word not implemented for darray_string"), and vvp crashed when an
+element of a real array was a task's output argument, so the model reads
+its file through plain strings, if and else chains, one-dimensional arrays
+and temporaries.
+
 A fit of one inductance and one loss for each tail code, made at a single cap
 code, put the notch up to 29 MHz off at the bank's ends, and the tail code
 alone moves the notch 10 to 30 MHz, so the model takes the coil and pair's
