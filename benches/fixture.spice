@@ -39,3 +39,45 @@ Rt2  t2s t2 1k
 Rt1  t1s t1 1k
 Rt0  t0s t0 1k
 .ends trim_pins
+
+* trim pins driven by logic
+* Each pin is the output of a kit inverter on the 1.2 V rail with 30 fF of
+* route, as the register that holds the code drives it on the chip.
+.subckt trim_gates c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 vdd vss
+Vc6  c6n vss {vdd_core*(1 - bit(cap_code, 64))}
+Vc5  c5n vss {vdd_core*(1 - bit(cap_code, 32))}
+Vc4  c4n vss {vdd_core*(1 - bit(cap_code, 16))}
+Vc3  c3n vss {vdd_core*(1 - bit(cap_code, 8))}
+Vc2  c2n vss {vdd_core*(1 - bit(cap_code, 4))}
+Vc1  c1n vss {vdd_core*(1 - bit(cap_code, 2))}
+Vc0  c0n vss {vdd_core*(1 - bit(cap_code, 1))}
+Vt4  t4n vss {vdd_core*(1 - bit(tail_code, 16))}
+Vt3  t3n vss {vdd_core*(1 - bit(tail_code, 8))}
+Vt2  t2n vss {vdd_core*(1 - bit(tail_code, 4))}
+Vt1  t1n vss {vdd_core*(1 - bit(tail_code, 2))}
+Vt0  t0n vss {vdd_core*(1 - bit(tail_code, 1))}
+Xc6  c6 c6n vdd vss sg13g2_inv_1
+Xc5  c5 c5n vdd vss sg13g2_inv_1
+Xc4  c4 c4n vdd vss sg13g2_inv_1
+Xc3  c3 c3n vdd vss sg13g2_inv_1
+Xc2  c2 c2n vdd vss sg13g2_inv_1
+Xc1  c1 c1n vdd vss sg13g2_inv_1
+Xc0  c0 c0n vdd vss sg13g2_inv_1
+Xt4  t4 t4n vdd vss sg13g2_inv_1
+Xt3  t3 t3n vdd vss sg13g2_inv_1
+Xt2  t2 t2n vdd vss sg13g2_inv_1
+Xt1  t1 t1n vdd vss sg13g2_inv_1
+Xt0  t0 t0n vdd vss sg13g2_inv_1
+Cc6  c6 vss 30f
+Cc5  c5 vss 30f
+Cc4  c4 vss 30f
+Cc3  c3 vss 30f
+Cc2  c2 vss 30f
+Cc1  c1 vss 30f
+Cc0  c0 vss 30f
+Ct4  t4 vss 30f
+Ct3  t3 vss 30f
+Ct2  t2 vss 30f
+Ct1  t1 vss 30f
+Ct0  t0 vss 30f
+.ends trim_gates

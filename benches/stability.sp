@@ -1,6 +1,6 @@
 Zanotch stability bench: trap ring after enable, cascode ring after a kick
 * ---------------------------------------------------------------------------
-* stability.sp -- ring after enable, bias off and a cascode kick
+* stability.sp -- ring after enable, bias off and cascode kicks
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/zanotch.spice
 .include $ROOT/benches/fixture.spice
@@ -41,14 +41,16 @@ Rsrc     src rf_in 50
 
 Xdut     rf_in rf_out vcc vdd 0 bias_en load_en negr_en
 +        c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 zanotch
-Xtrim    c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 0 trim_pins
+* Logic gates hold the trim pins, since a 1 kOhm drive adds loss to the
+* pair's lead mode near 16.5 GHz through the bank switches' gates.
+Xtrim    c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 vdd 0 trim_gates
 Xmixer   rf_out 0 mixer_input
 
 .include $ROOT/benches/trim_search.spice
 
 .control
 set num_threads=1
-save v(xdut.x) v(xdut.y) v(xdut.cas)
+save v(xdut.x) v(xdut.y) v(xdut.cas) v(rf_in) v(rf_out)
 alterparam negr_start = 0
 
 * trimmed code
@@ -81,14 +83,72 @@ let trap = v(xdut.x) - v(xdut.y)
 meas tran ring_off pp trap from=600n to=700n
 set ring_off = "$&ring_off"
 
-* kick, floorplan route and 0.2 nH
-* The pair is on from the operating point, as in the search, so bias and
-* trap have settled when the kick arrives at 2 ns. Q2's base route loses its
-* damper after each reset, because at 64 GHz the damper puts about 30 Ohm in
-* series with 0.2 nH and hides the ring of a base decoupled without Rfeed.
-* The 1 ps largest step resolves rings up to 70 GHz and needs no damper.
+* The pair is on from the operating point in every kick, as in the search,
+* so bias and trap have settled when the kick arrives at 2 ns.
 alterparam bias_final = {vdd_core}
 alterparam negr_start = {vdd_core}
+set cap_40 = $cap_code
+set tail_40 = $tail_code
+.endc
+
+* ---------------------------------------------------------------------------
+* Small kicks, channel 40 then channel 36
+* ---------------------------------------------------------------------------
+
+.include $ROOT/benches/kick_growth.spice
+
+.control
+set growth_40_trim = $kick_growth
+set late_40_trim = $kick_late
+
+let above = $tail_40 + 1
+if above > 31
+  let above = 31
+end
+alterparam tail_code = $&above
+.endc
+
+.include $ROOT/benches/kick_growth.spice
+
+.control
+set growth_40_above = $kick_growth
+set late_40_above = $kick_late
+set image_hz = 3.48e9
+.endc
+
+.include $ROOT/benches/trim_search.spice
+
+.control
+set cap_36 = $cap_code
+set tail_36 = $tail_code
+.endc
+
+.include $ROOT/benches/kick_growth.spice
+
+.control
+set growth_36_trim = $kick_growth
+set late_36_trim = $kick_late
+
+let above = $tail_36 + 1
+if above > 31
+  let above = 31
+end
+alterparam tail_code = $&above
+.endc
+
+.include $ROOT/benches/kick_growth.spice
+
+.control
+set growth_36_above = $kick_growth
+set late_36_above = $kick_late
+
+* kick, floorplan route and 0.2 nH, at channel 40's codes
+* Q2's base route loses its damper after each reset, because at 64 GHz the
+* damper puts about 30 Ohm in series with 0.2 nH and hides the ring of a
+* base decoupled without Rfeed. The 1 ps largest step resolves rings up to
+* 70 GHz and needs no damper.
+alterparam cap_code = $cap_40
+alterparam tail_code = $tail_40
 alterparam kick_current = 2m
 reset
 alter r.xdut.xr_bias_q2.rd = 1e12
@@ -102,17 +162,28 @@ alter r.xdut.xr_bias_q2.rd = 1e12
 tran 1p 7n 0 1p
 meas tran kick_long pp v(xdut.cas) from=6n to=7n
 
+* A ring that does not decay after the small kicks counts in ring_mv.
 let ring_trim_mv = 500 * $ring_trim
 let ring_above_mv = 500 * $ring_above
 let ring_bias_off_mv = 500 * $ring_off
-let ring_mv = max(max(ring_trim_mv, ring_above_mv), ring_bias_off_mv)
+let kick_late_mv = 1000 * max(max($late_40_trim, $late_40_above), max($late_36_trim, $late_36_above))
+let ring_mv = max(max(ring_trim_mv, ring_above_mv), max(ring_bias_off_mv, kick_late_mv))
+let growth = max(max($growth_40_trim, $growth_40_above), max($growth_36_trim, $growth_36_above))
 let kick_floorplan_mv = 1000 * $kick_floorplan
 let kick_long_mv = 1000 * kick_long
 let ring_kick_mv = max(kick_floorplan_mv, kick_long_mv)
 echo "ring_trim_mv = $&ring_trim_mv"
 echo "ring_above_mv = $&ring_above_mv"
 echo "ring_bias_off_mv = $&ring_bias_off_mv"
+echo "kick_late_mv = $&kick_late_mv"
 echo "ring_mv = $&ring_mv"
+echo "cap_code_36 = $cap_36"
+echo "tail_code_36 = $tail_36"
+echo "growth_40_trim = $growth_40_trim"
+echo "growth_40_above = $growth_40_above"
+echo "growth_36_trim = $growth_36_trim"
+echo "growth_36_above = $growth_36_above"
+echo "kick_growth = $&growth"
 echo "note: kick ring $&kick_floorplan_mv mV on the floorplan route, $&kick_long_mv mV on 0.2 nH"
 echo "ring_kick_mv = $&ring_kick_mv"
 .endc
