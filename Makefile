@@ -15,7 +15,7 @@ RTL      := rtl/sequencer.sv
 TRAP     := notch_capbank negr_pair
 LAYOUTS  := $(TRAP) lna_core
 
-.PHONY: all netlists layout merged layout-png sim crossings pd-sweep channels montecarlo plots image-sweep flow model-params test unit signoff release clean
+.PHONY: all netlists layout merged layout-png sim crossings pd-sweep channels kick-sweep montecarlo plots image-sweep flow model-params test unit signoff release clean
 .DELETE_ON_ERROR:
 
 all: netlists layout merged build/sequencer.vvp build/synth/sequencer.spice build/synth/sequencer.v
@@ -132,6 +132,18 @@ channels: all
 	grep -E '^channel ' build/channels/sim.log; \
 	python3 scripts/channel_table.py build/channels/runs/spec/values.csv build/channels/table.md || status=1; \
 	cat build/channels/table.md; exit $$status
+
+# Ring growth after a small kick at every tail code, at the cap codes of
+# channels 36, 40 and 64, at tt and ff_cold
+KICK_TAILS := $(shell seq -s, 0 31)
+
+kick-sweep: all
+	@mkdir -p build/kick_sweep
+	@signoff sim benches/kick_sweep.toml kick --corner tt,ff_cold --samples 0 -j $(JOBS) \
+	    --at channel=36,40,64 --at kick_tail=$(KICK_TAILS) \
+	    --out build/kick_sweep > build/kick_sweep.log 2>&1; status=$$?; \
+	grep -E '^kick ' build/kick_sweep.log; \
+	cat build/kick_sweep/spec/table.md; exit $$status
 
 # 100 fixed-seed mismatch samples of the ac bench at tt and ff_cold
 montecarlo: all

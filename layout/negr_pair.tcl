@@ -259,6 +259,7 @@ set ring_left   [expr {[contact_x 0] - 1.15}]
 set ring_right  [expr {[contact_x 10] + 1.15}]
 set ring_bottom [expr {$dac_y0 - 1.275 - 0.9}]
 set ring_top    [expr {$dac_y0 + ($dac_rows - 1) * $row_pitch + 1.275 + 0.9}]
+set pair_y      [expr {$ring_top + 5.0}]
 
 for {set row 0} {$row < $dac_rows} {incr row} {
     set y [expr {$dac_y0 + $row * $row_pitch}]
@@ -270,7 +271,11 @@ for {set row 0} {$row < $dac_rows} {incr row} {
     } else {
         set net vdd
     }
-    transistor dac_$row sg13_lv_pmos $dac_x $y {w 2 l 1 nf 10 botc 0}
+
+    # The outer dummy rows take no drain vias, so the x and y columns can
+    # cross them on Metal2.
+    set drain_vias [expr {$distance > [llength $dac_order] ? 0 : 100}]
+    transistor dac_$row sg13_lv_pmos $dac_x $y [list w 2 l 1 nf 10 botc 0 viadrn $drain_vias]
 
     # end fingers tied off through contact 0 and contact 10
     foreach k {0 10} f {0 9} {
@@ -304,7 +309,7 @@ for {set row 0} {$row < $dac_rows} {incr row} {
     lappend reach($net) $gy
 }
 
-# source columns run onto the tap ring, drain columns over the active rows
+# source columns run onto the tap ring, drain columns up past it to the pair
 foreach k {0 1 3 5 7 9 10} {
     set cx [contact_x $k]
     rect m2 [expr {$cx - 0.1}] $ring_bottom [expr {$cx + 0.1}] $ring_top
@@ -312,24 +317,17 @@ foreach k {0 1 3 5 7 9 10} {
     via 1 $cx $ring_top
 }
 set first_y [expr {$dac_y0 + $row_pitch - 0.095}]
-set last_y  [expr {$dac_y0 + ($dac_rows - 2) * $row_pitch - 0.095}]
 foreach {k net} $drain_net {
     set cx [contact_x $k]
-    rect m2 [expr {$cx - 0.1}] [expr {$first_y - 0.9}] [expr {$cx + 0.1}] [expr {$last_y + 0.9}]
+    set tap_y [expr {$pair_y + ($net eq "x" ? 1.5 : -1.5)}]
+    rect m2 [expr {$cx - 0.1}] [expr {$first_y - 0.9}] [expr {$cx + 0.1}] $tap_y
+    via 2 $cx $tap_y
+    pad m3 $cx $tap_y
+    via 3 $cx $tap_y
 }
 
 box values [snap $ring_left]um [snap $ring_bottom]um [snap $ring_right]um [snap $ring_top]um
 sg13g2::nwell_draw
-
-# x and y leave the centre row on Metal4
-set mid_y [expr {$dac_y0 + $centre * $row_pitch - 0.095}]
-foreach {k net} $drain_net {
-    set side [expr {$net eq "x" ? 1 : -1}]
-    set vy [expr {$mid_y + $side * 0.42}]
-    via 2 [contact_x $k] $vy
-    pad m3 [contact_x $k] $vy
-    via 3 [contact_x $k] $vy
-}
 
 # ---------------------------------------------------------------------------
 # Cross-coupled pair
@@ -338,10 +336,11 @@ foreach {k net} $drain_net {
 # ABBA halves of 6 fingers between the gate capacitors of x (CX) and y (CY),
 # with a dummy finger at each end, in one tap ring. Drains strap on Metal3,
 # x above the shared source strap and y below it. The capacitors' sources
-# and drains all go to the source strap.
+# and drains all go to the source strap. The row sits above the DAC, with its
+# tap ring at the cell's left edge.
 set pair_pitch 0.51
-set pair_left  [expr {$ring_right + 5.0}]
-set pair_ring_left [expr {$pair_left - 1.0}]
+set pair_ring_left 0.5
+set pair_left  [expr {$pair_ring_left + 1.0}]
 set halves {dummy 1 CX 12 A 6 B 6 B 6 A 6 CY 12 dummy 1}
 set middle [expr {[llength $halves] / 4}]
 
@@ -350,28 +349,28 @@ set index 0
 foreach {half nf} $halves {
     set width [expr {$nf * $pair_pitch + 0.3}]
     set x [expr {$cursor + $width / 2.0}]
-    transistor pair_$index sg13_lv_nmos $x $mid_y \
+    transistor pair_$index sg13_lv_nmos $x $pair_y \
         [list w 5 l 0.13 nf $nf viagate [expr {$nf > 1 ? 100 : 0}] conn_gates [expr {$nf > 1}]]
     incr index
     for {set contact 0} {$contact <= $nf} {incr contact} {
         set cx [expr {$x + ($contact - $nf / 2.0) * $pair_pitch}]
         if {$contact % 2 == 0 || $half in {dummy CX CY}} {
-            via 2 $cx $mid_y 0.6
+            via 2 $cx $pair_y 0.6
         } elseif {$half eq "A"} {
-            via 2 $cx [expr {$mid_y + 1.5}] 0.6
+            via 2 $cx [expr {$pair_y + 1.5}] 0.6
         } else {
-            via 2 $cx [expr {$mid_y - 1.5}] 0.6
+            via 2 $cx [expr {$pair_y - 1.5}] 0.6
         }
     }
 
     # each half's gates reach the other half's drain strap, over a middle finger
     set jx [expr {$x + ($index <= $middle ? 0.255 : -0.255)}]
     if {$half in {B CX}} {
-        via 2 $jx [expr {$mid_y + 2.72}]
-        rect m3 [expr {$jx - 0.3}] [expr {$mid_y + 0.9}] [expr {$jx + 0.3}] [expr {$mid_y + 2.87}]
+        via 2 $jx [expr {$pair_y + 2.72}]
+        rect m3 [expr {$jx - 0.3}] [expr {$pair_y + 0.9}] [expr {$jx + 0.3}] [expr {$pair_y + 2.87}]
     } elseif {$half in {A CY}} {
-        via 2 $jx [expr {$mid_y - 2.72}]
-        rect m3 [expr {$jx - 0.3}] [expr {$mid_y - 2.87}] [expr {$jx + 0.3}] [expr {$mid_y - 0.9}]
+        via 2 $jx [expr {$pair_y - 2.72}]
+        rect m3 [expr {$jx - 0.3}] [expr {$pair_y - 2.87}] [expr {$jx + 0.3}] [expr {$pair_y - 0.9}]
     }
     if {$half ne "dummy"} {
         foreach offset {-1.5 1.5} {
@@ -385,38 +384,33 @@ set pair_ring_right [expr {$pair_right + 1.0}]
 
 # dummy gates to the ring
 foreach side {1 -1} {
-    set gy [expr {$mid_y + $side * 2.72}]
+    set gy [expr {$pair_y + $side * 2.72}]
     rect m1 $pair_ring_left [expr {$gy - 0.105}] [expr {$pair_left + 0.405}] [expr {$gy + 0.105}]
     rect m1 [expr {$pair_right - 0.405}] [expr {$gy - 0.105}] $pair_ring_right [expr {$gy + 0.105}]
 }
 
-rect m3 $pair_left [expr {$mid_y + 0.9}] $pair_right [expr {$mid_y + 2.1}]
-rect m3 $pair_left [expr {$mid_y - 2.1}] $pair_right [expr {$mid_y - 0.9}]
-rect m3 [expr {$pair_ring_left - 0.2}] [expr {$mid_y - 0.5}] [expr {$pair_ring_right + 0.2}] [expr {$mid_y + 0.5}]
+rect m3 $pair_left [expr {$pair_y + 0.9}] $pair_right [expr {$pair_y + 2.1}]
+rect m3 $pair_left [expr {$pair_y - 2.1}] $pair_right [expr {$pair_y - 0.9}]
+rect m3 [expr {$pair_ring_left - 0.2}] [expr {$pair_y - 0.5}] [expr {$pair_ring_right + 0.2}] [expr {$pair_y + 0.5}]
 foreach x [list $pair_ring_left $pair_ring_right] {
-    stack $x $mid_y 1 3
+    stack $x $pair_y 1 3
 }
 
-box values [snap $pair_ring_left]um [snap [expr {$mid_y - 3.7}]]um \
-    [snap $pair_ring_right]um [snap [expr {$mid_y + 3.7}]]um
+box values [snap $pair_ring_left]um [snap [expr {$pair_y - 3.7}]]um \
+    [snap $pair_ring_right]um [snap [expr {$pair_y + 3.7}]]um
 sg13g2::subconn_guard_draw
 
-# mirrored Metal4 straps from the DAC's centre row onto the pair's drain straps
-set gap_left  [expr {$ring_right + 1.0}]
-set gap_right [expr {$pair_ring_left - 1.0}]
-foreach net {x y} side {1 -1} {
-    set near [expr {$mid_y + $side * 0.15}]
-    set far  [expr {$mid_y + $side * 0.75}]
-    rect m4 [expr {[contact_x 2] - 0.3}] $near $gap_right $far
-    set near [expr {$mid_y + $side * 0.9}]
-    set far  [expr {$mid_y + $side * 2.1}]
-    rect m4 $gap_right [expr {$mid_y + $side * 0.15}] [expr {$gap_right + 1.0}] $far
-    rect m4 $gap_right $near $pair_right $far
+# Mirrored Metal4 straps run from the DAC's drain columns over the pair's drain
+# straps to the ports at the cell's left edge.
+set strap_left [expr {$pair_ring_left - 0.2}]
+foreach net {x y} side {1 -1} column {8 6} {
+    set near [expr {$pair_y + $side * 0.9}]
+    set far  [expr {$pair_y + $side * 2.1}]
+    rect m4 $strap_left $near [expr {[contact_x $column] + 0.3}] $far
     foreach x $strap_vias {
-        via 3 $x [expr {$mid_y + $side * 1.5}]
+        via 3 $x [expr {$pair_y + $side * 1.5}]
     }
-    label_port $net m4 $gap_left [expr {min($mid_y + $side * 0.15, $mid_y + $side * 0.75)}] \
-        [expr {$gap_left + 1.0}] [expr {max($mid_y + $side * 0.15, $mid_y + $side * 0.75)}]
+    label_port $net m4 $strap_left $near [expr {$strap_left + 1.0}] $far
 }
 
 # ---------------------------------------------------------------------------
@@ -448,7 +442,7 @@ rect m5 [expr {$dac_vdd_x - 0.3}] [expr {$turn - 0.3}] [expr {$dac_vdd_x + 0.3}]
 
 # vss from the pair's p-tap ring to the logic's, on Metal4
 set pair_vss_x  [expr {$pair_ring_right - 1.0}]
-set pair_vss_y  [expr {$mid_y - 3.7}]
+set pair_vss_y  [expr {$pair_y - 3.7}]
 set logic_vss_x [lindex $n_ring 2]
 set logic_vss_y [expr {([lindex $n_ring 1] + [lindex $n_ring 3]) / 2.0}]
 set drop        [expr {max($logic_vss_x, $pair_ring_right + 2.0)}]
@@ -459,7 +453,7 @@ rect m4 [expr {$drop - 0.3}] [expr {$logic_vss_y - 0.3}] [expr {$drop + 0.3}] [e
 rect m4 [expr {$logic_vss_x - 0.3}] [expr {$logic_vss_y - 0.3}] [expr {$drop + 0.3}] [expr {$logic_vss_y + 0.3}]
 
 label_port vdd m1 [expr {$ring_left + 2.0}] [expr {$ring_top - 0.08}] [expr {$ring_left + 3.0}] [expr {$ring_top + 0.08}]
-label_port vss m1 [expr {$pair_ring_left + 2.0}] [expr {$mid_y + 3.62}] [expr {$pair_ring_left + 3.0}] [expr {$mid_y + 3.78}]
+label_port vss m1 [expr {$pair_ring_left + 2.0}] [expr {$pair_y + 3.62}] [expr {$pair_ring_left + 3.0}] [expr {$pair_y + 3.78}]
 
 # ---------------------------------------------------------------------------
 # Save

@@ -36,7 +36,7 @@ Cd  damper  b  {farad_per_um*length}
 .param strap_emit=6 route_emit=4
 .param strap_cas=8 route_cas=19
 .param route_x_lead=31 route_y_lead=25 strap_return=19
-.param route_x_pair=170 route_y_pair=120 wire_iref=220
+.param route_x_pair=64 route_y_pair=11 wire_iref=220
 
 * slow or static net, capacitance only
 .subckt wire a vss length=10
