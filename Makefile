@@ -133,17 +133,22 @@ channels: all
 	python3 scripts/channel_table.py build/channels/runs/spec/values.csv build/channels/table.md || status=1; \
 	cat build/channels/table.md; exit $$status
 
-# Ring growth after a small kick at every tail code, at the cap codes of
-# channels 36, 40 and 64, at tt and ff_cold
-KICK_TAILS := $(shell seq -s, 0 31)
+# Ring growth after a small kick at every tail code at the cap codes of
+# channels 36, 40 and 64, and at the trimmed tail code and the one above for
+# every channel of the trim table
+KICK_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
+KICK_TAILS   := $(shell seq -s, 0 31)
 
 kick-sweep: all
 	@mkdir -p build/kick_sweep
-	@signoff sim benches/kick_sweep.toml kick --corner tt,ff_cold --samples 0 -j $(JOBS) \
+	@signoff sim benches/kick_sweep.toml kick --corner $(KICK_CORNERS) --samples 0 -j $(JOBS) \
 	    --at channel=36,40,64 --at kick_tail=$(KICK_TAILS) \
-	    --out build/kick_sweep > build/kick_sweep.log 2>&1; status=$$?; \
-	grep -E '^kick ' build/kick_sweep.log; \
-	cat build/kick_sweep/spec/table.md; exit $$status
+	    --out build/kick_sweep/tails > build/kick_sweep/tails.log 2>&1; status=$$?; \
+	signoff sim benches/kick_sweep.toml kick --corner $(KICK_CORNERS) --samples 0 -j $(JOBS) \
+	    --at channel=$(CHANNELS) --at tail_step=0,1 \
+	    --out build/kick_sweep/channels > build/kick_sweep/channels.log 2>&1 || status=1; \
+	grep -hE '^kick ' build/kick_sweep/tails.log build/kick_sweep/channels.log; \
+	cat build/kick_sweep/tails/spec/table.md build/kick_sweep/channels/spec/table.md; exit $$status
 
 # 100 fixed-seed mismatch samples of the ac bench at tt and ff_cold
 montecarlo: all

@@ -10,12 +10,16 @@ Zanotch kick bench: ring growth at one channel's codes
 
 * channel, and codes that replace the search's
 * A code below 0 keeps the search's own. hold_cap and hold_tail give the
-* codes found at another corner, kick_tail the tail code kicked.
-.param channel=40 hold_cap=-1 hold_tail=-1 kick_tail=-1
+* codes found at another corner, kick_tail the tail code kicked, and
+* tail_step a step from the trimmed or held tail code.
+.param channel=40 hold_cap=-1 hold_tail=-1 kick_tail=-1 tail_step=0
+.csparam channel_number={channel}
+.csparam wanted_hz={5e9 + 5e6*channel}
 .csparam image_hz={5e9 + 5e6*channel - 1.7e9}
 .csparam hold_cap_code={hold_cap}
 .csparam hold_tail_code={hold_tail}
 .csparam kick_tail_code={kick_tail}
+.csparam tail_step_codes={tail_step}
 
 * supplies
 Vcc      vcc 0 {vdd}
@@ -45,9 +49,12 @@ Xmixer   rf_out 0 mixer_input
 * still the current plot.
 .control
 set image_hz = "$&image_hz"
+set channel_number = "$&channel_number"
 set hold_cap = "$&hold_cap_code"
 set hold_tail = "$&hold_tail_code"
 set kick_tail = "$&kick_tail_code"
+set tail_step = "$&tail_step_codes"
+set wanted_hz = "$&wanted_hz"
 .endc
 
 .include $ROOT/benches/trim_search.spice
@@ -64,8 +71,24 @@ end
 if $kick_tail >= 0
   set tail_code = $kick_tail
 end
+let stepped = $tail_code + $tail_step
+if stepped > 31
+  let stepped = 31
+end
+set tail_code = "$&stepped"
 alterparam cap_code = $cap_code
 alterparam tail_code = $tail_code
+
+* rejection at these codes
+reset
+ac lin 21 $image_low $image_high
+let gain = vdb(rf_out) - vdb(rf_in)
+meas ac image_worst max gain from=$image_low to=$image_high
+set image_db = "$&image_worst"
+ac lin 1 $wanted_hz $wanted_hz
+let gain = vdb(rf_out) - vdb(rf_in)
+let rejection = gain - $image_db
+set rejection_db = "$&rejection"
 save v(xdut.x) v(xdut.y) v(xdut.cas)
 .endc
 
@@ -73,11 +96,13 @@ save v(xdut.x) v(xdut.y) v(xdut.cas)
 
 .control
 let late_mv = 1000 * $kick_late
+echo "channel = $channel_number"
 echo "cap_code = $cap_code"
 echo "tail_code = $tail_code"
 let early_mv = 1000 * $kick_early
 echo "kick_early_mv = $&early_mv"
 echo "kick_late_mv = $&late_mv"
 echo "kick_growth = $kick_growth"
+echo "rejection_db = $rejection_db"
 .endc
 .end
