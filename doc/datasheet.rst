@@ -72,7 +72,8 @@ The macro's ports are listed below. Logic inputs are 1.2 V CMOS levels.
        least 12 cycles after enable falls
    * - rst_n
      - input
-     - asynchronous reset, active low, clears every enable at once
+     - asynchronous reset, active low, clears every enable at once; it must
+       be held low until both vcc and vdd are up
    * - enable
      - input
      - asynchronous; 1 turns the amplifier on
@@ -161,6 +162,19 @@ wanted over image output ratio in the time domain for equal -30 dBm tones
 after wake-up, and rejection_at_ready is the same ratio in the first 20 ns
 after ready rises.
 
+The stability rows are run with every trim pin held by a kit inverter
+(sg13g2_inv_1) on vdd with 30 fF of route, as logic on the chip holds them,
+and the other rows with every trim pin driven from the 1.2 V rail through
+1 kOhm. stability is the largest ring on x - y 0.5 us after the pair is
+enabled at the trimmed tail code and the one above, or with the bias off,
+and the largest ring that the small kicks below leave over 22 to 24 ns.
+kick_growth is the largest ratio of the x - y ring over 22 to 24 ns to that
+over 4 to 6 ns after a 20 uA, 10 ps kick into the cascode node with a 1 ps
+largest step, at channel 40's and channel 36's trimmed codes and one tail
+code above each. A ratio below 1 is a ring that decays. stability_kick is
+the cascode node's ring 4 to 5 ns after a 2 mA kick, with Q2's base route
+at its floorplan length and at 0.2 nH.
+
 The channel rows hold the band-edge channels, each at its own trimmed codes
 (section 6). channel36_rejection is the gain at 5.18 GHz less the highest
 gain within 10 MHz of 3.48 GHz, and channel64_rejection the same at 5.32
@@ -178,28 +192,27 @@ at tt and at the corners of lowest gain (ss_hot) and lowest rejection
 
 .. figure:: plot_gain_s11.png
 
-   Gain and S11 from 3 to 6 GHz (make plots, 2026-12-24, commit 0dc39b9).
+   Gain and S11 from 3 to 6 GHz (make plots, 2026-12-25, commit c4af5ff).
 
 .. figure:: plot_nf.png
 
-   Noise figure from 5.0 to 5.4 GHz (make plots, 2026-12-24, commit 0dc39b9).
+   Noise figure from 5.0 to 5.4 GHz (make plots, 2026-12-25, commit c4af5ff).
 
 .. figure:: plot_rejection_codes.png
 
    Image rejection against cap_trim, 12 codes either side of each corner's
-   trimmed code at its trimmed tail code (make plots, 2026-12-24, commit 0dc39b9).
+   trimmed code at its trimmed tail code (make plots, 2026-12-25, commit c4af5ff).
 
 .. figure:: plot_wakeup.png
 
    Wake-up at tt: the enables and the wanted over image output ratio in
-   10 ns windows (make plots, 2026-12-24, commit 0dc39b9 with the wakeup
-   bench's 20 ps largest step of design notes section 1.38).
+   10 ns windows (make plots, 2026-12-25, commit c4af5ff).
 
 .. figure:: plot_image_level.png
 
    Image rejection against the image's level at 3.5 GHz, with the -30 dBm
    wanted tone at 5.2 GHz, at tt and ff_cold. The large-image row's limit
-   applies at -20 dBm (make image-sweep, 2026-12-24, commit 0dc39b9).
+   applies at -20 dBm (make image-sweep, 2026-12-25, commit c4af5ff).
 
 5. Power states and sequencing
 ==============================
@@ -217,6 +230,11 @@ header opens before the bases fall.
 The sequencer synchronises enable in two flops and then counts clk cycles
 as listed below. A new enable during a count restarts the sequence from the
 current phase, and rst_n clears every output at once.
+
+rst_n must be held low until both supplies are up. The flops power up in
+any state, and with enable low and stay_awake low the clock is gated, so a
+state with an enable set would hold until enable first rises and the
+power-down current would not be met.
 
 .. list-table::
    :header-rows: 1
@@ -265,10 +283,17 @@ synthesised netlist at gate level in Icarus (section 9).
 6. Trim procedure
 =================
 
-The notch is trimmed once for each part and channel with the amplifier on
-and a tone at the channel's image into the pad, watching the image at the
-mixer input. With the 0.85 GHz IF and a low-side LO the image lies 1.7 GHz
-below the wanted channel, from 3.48 GHz (channel 36) to 3.62 GHz (channel 64).
+The notch is trimmed for each part and channel with the amplifier on and a
+tone at the channel's image into the pad, watching the image at the mixer
+input. With the 0.85 GHz IF and a low-side LO the image lies 1.7 GHz below
+the wanted channel, from 3.48 GHz (channel 36) to 3.62 GHz (channel 64).
+The codes are found at the temperature and supplies of use, because the
+table's tail codes move by two to three codes between -40 and 85 C. A code
+held from another temperature stays stable but gives up rejection. A fast
+part (ff MOS, bcs passives and HBT) trimmed at 27 C, 1.80 V and 1.20 V
+takes cap_trim 108 and tail_trim 16 for channel 40, and held at -40 C,
+1.89 V and 1.26 V those codes decay after a kick and give 42.9 dB of
+rejection, against 50.0 dB when trimmed there (design notes, section 9).
 
 1. Set tail_trim to 16 and search cap_trim by bisection for the notch
    nearest the image. The bank's code steps are monotonic after extraction
@@ -277,14 +302,17 @@ below the wanted channel, from 3.48 GHz (channel 36) to 3.62 GHz (channel 64).
    lowest image gain over the image +-10 MHz.
 3. At that tail_trim, try cap_trim 4 codes either side and keep the best.
 
-This is the search that every bench runs in its own deck, for the 5.2 GHz
-channel (channel 40, image 3.50 GHz) unless the bench names another. The
-codes found for each channel from 36 to 64 at the five corners are listed
-below, from ``make channels`` on commit 0dc39b9 on 2026-12-24 (design notes,
-section 8.1). Each cell gives cap_trim, tail_trim and the rejection in dB at
-those codes, which is the gain at the wanted channel less the highest gain
-within 10 MHz of its image. Every cap code lies at least 11 codes from
-either end of the bank, and the lowest rejection is 49.8 dB.
+Every tail code from 0 to 31 leaves a kick decaying at the cap codes of
+channels 36, 40 and 64 at the five corners, so the search may step through
+the whole DAC (design notes, section 9). This is the search that every
+bench runs in its own deck, for the 5.2 GHz channel (channel 40, image
+3.50 GHz) unless the bench names another. The codes found for each channel
+from 36 to 64 at the five corners are listed below, from ``make channels``
+on commit c4af5ff on 2026-12-25 (design notes, section 8.1). Each cell gives
+cap_trim, tail_trim and the rejection in dB at those codes, which is the
+gain at the wanted channel less the highest gain within 10 MHz of its
+image. Every cap code lies at least 11 codes from either end of the bank,
+and the lowest rejection is 49.4 dB.
 
 .. list-table::
    :header-rows: 1
@@ -300,67 +328,67 @@ either end of the bank, and the lowest rejection is 49.8 dB.
    * - 36
      - 5.18 GHz
      - 3.48 GHz
-     - 67 / 17 / 55.8
-     - 37 / 22 / 56.4
-     - 34 / 25 / 56.1
-     - 116 / 12 / 50.8
-     - 116 / 14 / 52.4
+     - 67 / 19 / 55.8
+     - 37 / 24 / 54.8
+     - 34 / 27 / 53.4
+     - 116 / 14 / 51.1
+     - 115 / 16 / 52.3
    * - 40
      - 5.20 GHz
      - 3.50 GHz
-     - 63 / 17 / 56.5
-     - 34 / 22 / 53.6
-     - 31 / 24 / 52.8
-     - 108 / 12 / 50.4
-     - 108 / 14 / 53.3
+     - 63 / 19 / 56.7
+     - 34 / 24 / 54.0
+     - 31 / 27 / 53.2
+     - 109 / 14 / 50.0
+     - 108 / 16 / 52.7
    * - 44
      - 5.22 GHz
      - 3.52 GHz
-     - 57 / 16 / 54.7
-     - 31 / 21 / 54.5
-     - 28 / 24 / 56.2
-     - 102 / 11 / 50.2
-     - 101 / 13 / 52.8
+     - 57 / 19 / 54.5
+     - 31 / 24 / 54.2
+     - 28 / 26 / 53.4
+     - 102 / 13 / 50.5
+     - 102 / 15 / 52.9
    * - 48
      - 5.24 GHz
      - 3.54 GHz
-     - 53 / 16 / 56.6
-     - 27 / 20 / 54.7
-     - 24 / 23 / 53.8
-     - 95 / 11 / 50.4
-     - 95 / 13 / 54.0
+     - 53 / 18 / 56.4
+     - 27 / 23 / 54.5
+     - 24 / 26 / 54.1
+     - 96 / 13 / 51.7
+     - 95 / 15 / 53.4
    * - 52
      - 5.26 GHz
      - 3.56 GHz
-     - 49 / 16 / 55.6
-     - 24 / 20 / 53.0
-     - 21 / 23 / 55.0
-     - 89 / 11 / 50.5
-     - 88 / 13 / 53.3
+     - 49 / 18 / 55.1
+     - 24 / 22 / 53.5
+     - 21 / 25 / 52.3
+     - 89 / 13 / 50.4
+     - 88 / 15 / 52.4
    * - 56
      - 5.28 GHz
      - 3.58 GHz
-     - 45 / 15 / 55.2
-     - 20 / 20 / 52.9
-     - 18 / 22 / 53.8
-     - 83 / 10 / 50.6
-     - 83 / 12 / 53.5
+     - 46 / 17 / 55.5
+     - 21 / 22 / 52.0
+     - 18 / 24 / 50.9
+     - 83 / 12 / 50.3
+     - 83 / 14 / 54.5
    * - 60
      - 5.30 GHz
      - 3.60 GHz
-     - 41 / 15 / 55.6
-     - 18 / 19 / 50.5
-     - 16 / 21 / 52.2
-     - 76 / 10 / 49.8
-     - 76 / 12 / 53.3
+     - 41 / 17 / 54.1
+     - 18 / 21 / 51.5
+     - 16 / 24 / 51.3
+     - 78 / 12 / 50.6
+     - 77 / 14 / 53.4
    * - 64
      - 5.32 GHz
      - 3.62 GHz
-     - 37 / 15 / 54.3
-     - 15 / 19 / 50.8
-     - 13 / 21 / 53.1
-     - 71 / 10 / 50.8
-     - 71 / 12 / 53.5
+     - 38 / 17 / 53.3
+     - 15 / 22 / 49.4
+     - 13 / 23 / 50.2
+     - 72 / 12 / 49.9
+     - 71 / 14 / 51.9
 
 The channels bench of the sign-off runs the same search for channels 36
 and 64 at every corner and holds each channel's rejection to at least
@@ -489,7 +517,9 @@ lies directly above Q2 with Rfeed (20 Ohm) at its far side, and Ctank sits
 on Cout at the col port, with a grounded strip between them and Cdc. The pair's two 60 um NMOS are one
 common-centroid row of ABBA halves of 6 fingers, with a 60 um gate
 capacitor on x at one end and one on y at the other, and a dummy finger at
-each end, in a substrate tap ring. The PMOS current DAC is an array of 2 um
+each end, in a substrate tap ring. The row sits at the cell's corner above
+the DAC's top end, where x and y leave the cell on Metal4, so the macro
+places the pair at the trap coil's terminals with leads of 64 and 11 um. The PMOS current DAC is an array of 2 um
 by 1 um units of 20 uA with each bit mirrored about the array's centre and a
 ring of dummy units. The bank's 127 unit capacitors of 3.6 um form one 16 by
 8 common-centroid array inside a ring of dummy units, with C_a and C_fix

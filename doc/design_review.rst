@@ -389,3 +389,31 @@ images.
        to 3.0 minutes. With lna_core extracted, the channel rows and the
        large-image row (one level), the clean-clone run of commit 125d3e6
        took 1315 s
+
+6. Findings on the drawn core and the channels
+==============================================
+
+The macro with lna_core drawn, the channel rows and the narrower pair was
+read by a reviewer who had no part in it, with cut-down kick runs at
+ff_cold. Each finding below is fixed in the circuit and its documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1, T2
+     - At ff_cold, trim pins held by gates, a kick one tail code above the
+       trim grew at 16.5 GHz, unseen at 50 ps steps.
+     - high
+     - Pair at the coil's terminals, leads 64 and 11 um.
+     - kick_growth and stability rows, ``make kick-sweep``
+   * - T3
+     - The trim search stepped through tail codes that oscillated at ff_cold.
+     - medium
+     - Every tail code decays after the T1 repair.
+     - ``make kick-sweep`` (design notes, section 9)

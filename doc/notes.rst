@@ -876,13 +876,13 @@ image but again starved the DAC at ss_hot. The next step in reach is a DAC
 unit with a lower saturation voltage (wider units at 10 uA), which means
 redrawing the array.
 
-The new pair costs in two other rows, both still met. The stability bench's
-kick case reads 0.589 mV at ff_cold in the sign-off of commit 0dc39b9,
-against 5.6e-4 mV with the old pair and a limit of 1 mV, and the power-down
-current at 85 C reads 1.114 uA at ff_cold, against 0.877 uA. The power from
-both rails at tt is 16.45 mW. The causes of the first two were not traced
+The new pair cost in two other rows, both still met. The stability bench's
+kick case read 0.589 mV at ff_cold in the sign-off of commit 0dc39b9,
+against 5.6e-4 mV with the old pair and a limit of 1 mV. That was the ring
+of the pair's lead mode, which section 1.39 damps. The power-down current at
+85 C read 1.114 uA at ff_cold, against 0.877 uA. Its cause was not traced
 (the doubled M_sink's leakage and the gate capacitors' gate leakage are the
-likely share of the second).
+likely share). The power from both rails at tt was 16.45 mW.
 
 The two-tone bench projects the last 20 ns of a 40 ns run, two common periods
 of 5.2 and 3.5 GHz. At ff_cold an 80 ns run gave 37.590 dB over its last 20 ns
@@ -938,6 +938,24 @@ gave its figures. The failing run's own deck, cut at 260 ns, stopped at the
 same point in 113 s. On that cut-down deck, itl4=100 stopped at the same
 point, reltol=1e-4 ran through in 345 s, and a largest step of 20 ps ran
 through in 149 s. The wakeup bench now holds its steps to 20 ps.
+
+1.39 Pair's lead mode with the trim pins held by gates
+------------------------------------------------------
+
+With the pair 170 and 120 um of lead away from the trap coil, the leads and
+the capacitance on x and y (the pair, its gate capacitors, the DAC's drains
+and the bank) made a differential mode near 16.5 GHz, which the pair's
+negative conductance nearly cancelled at ff_cold. The benches' 1 kOhm trim
+drive added loss to it through the bank switches' gates. With the trim pins
+held by logic gates, as on the chip, a small kick one tail code above the
+trim grew at ff_cold, and the enable cases' 50 ps step could not show it.
+The pair row now sits at the corner of negr_pair, above the DAC's top end,
+and the cell is placed at the coil's terminals, so the leads are 64 and
+11 um and the cascode node and the bank damp the mode. The DAC's drain
+columns are tapped at that end. The stability bench drives the trim pins
+from kit inverters and kicks the trimmed code and the one above of channels
+40 and 36 with a 1 ps step (the kick_growth row), and ``make kick-sweep``
+kicks every tail code (section 9).
 
 2. Noise contributions at ss_hot
 ================================
@@ -1090,20 +1108,22 @@ fast and hot at low supply, and slow MOS against bcs passives and HBT, fast
 MOS against wcs, each cold and hot). The pd bench runs at 85 C at every
 crossing, as its row does. The table below gives the figures with
 lna_core, notch_capbank and negr_pair extracted and the wire loads of
-section 7, from ``make crossings`` on the working tree of commit 125d3e6 on
-2026-12-24, with the wider bank and the narrower pair (sections 1.35 and
-1.36). Every figure meets its row, core_gain's current gain is at least
-7.82 against 7, and the cap codes lie 21 or more from either end of the
-bank. The crossings of commit 94faf9f, before the bank and the pair changed,
-gave gain from 27.2 to 29.6 dB and rejection from 51.6 to 55.3 dB at cap
-codes 26 to 103. The first ``make crossings`` with lna_core
-extracted, on the working tree before that commit, lost the stability
+section 7, from ``make crossings`` on commit c4af5ff on 2026-12-25, with the
+pair at the trap coil's terminals (section 1.39) and the stability bench's
+small kicks with the trim pins held by gates. Every figure meets its row,
+every kick decays (kick_growth at most 2.2e-3, at ss_bcs_hot), core_gain's
+current gain is at least 7.82 against 7, and the cap codes lie 21 or more
+from either end of the bank. The crossings of commit 125d3e6, with the
+pair's long leads and the 1 kOhm trim drive, gave gain from 27.1 to 29.6 dB,
+rejection from 52.5 to 55.0 dB and ring_kick_mv up to 5.9e-3 at the same
+cap codes within one code. The first ``make crossings`` with lna_core
+extracted, on the working tree before commit 94faf9f, lost the stability
 bench at ff_wcs_cold (section 1.33). The first ``make crossings`` with the
 wire loads, with a plain resistor across each route's inductance, lost the
 pd bench's operating point at the three ss crossings (section 1.25), and
 the run at commit 1de740a lost the stability bench's bias-off case at
-ss_bcs_hot (section 1.27). The power-down from on, channels and two_tone
-benches were not run at the crossings.
+ss_bcs_hot (section 1.27). The power-down from on, channels, two_tone and
+kick benches were not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -1116,72 +1136,79 @@ benches were not run at the crossings.
      - nf_db
      - ring_mv
      - ring_kick_mv
+     - kick_growth
      - vce_max_v
      - pd current_ua
      - core current_gain
    * - ss_cold_high: ss, wcs, wcs, -40 C, 1.89 V, 1.26 V
-     - 34, 17
-     - 28.7
-     - 53.4
+     - 35, 19
+     - 28.5
+     - 53.5
      - -14.6
      - 1.88
      - 1.9e-4
-     - 3.5e-4
+     - 4.0e-4
+     - 2.5e-5
      - 1.224
      - 0.068
      - 9.63
    * - ff_hot_low: ff, bcs, bcs, 85 C, 1.71 V, 1.14 V
-     - 105, 17
-     - 28.8
-     - 55.0
-     - -17.4
-     - 2.23
-     - 4.3e-5
-     - 4.5e-4
-     - 1.178
+     - 105, 19
+     - 28.7
+     - 54.8
+     - -17.3
+     - 2.22
+     - 4.4e-5
+     - 4.7e-4
+     - 6.4e-5
+     - 1.176
      - 1.04
      - 10.91
    * - ss_bcs_cold: ss, bcs, bcs, -40 C, 1.71 V, 1.14 V
-     - 106, 17
-     - 29.6
-     - 52.8
+     - 106, 19
+     - 29.5
+     - 52.1
      - -17.6
      - 1.41
-     - 4.9e-5
-     - 5.9e-3
-     - 1.348
+     - 5.6e-5
+     - 6.1e-4
+     - 5.1e-6
+     - 1.349
      - 0.063
      - 14.37
    * - ss_bcs_hot: ss, bcs, bcs, 85 C, 1.71 V, 1.14 V
-     - 99, 19
-     - 28.8
-     - 52.5
+     - 99, 21
+     - 28.7
+     - 50.1
      - -17.4
-     - 2.22
+     - 2.21
      - 4.2e-5
-     - 6.5e-4
-     - 1.174
+     - 6.2e-4
+     - 2.2e-3
+     - 1.172
      - 0.063
      - 10.91
    * - ff_wcs_cold: ff, wcs, wcs, -40 C, 1.89 V, 1.26 V
-     - 35, 16
-     - 28.6
-     - 53.2
-     - -14.6
+     - 35, 18
+     - 28.5
+     - 53.6
+     - -14.7
      - 1.88
-     - 2.6e-5
-     - 3.5e-4
+     - 2.7e-5
+     - 4.1e-4
+     - 2.7e-5
      - 1.236
      - 1.11
      - 9.63
    * - ff_wcs_hot: ff, wcs, wcs, 85 C, 1.89 V, 1.26 V
-     - 35, 19
-     - 27.1
-     - 54.4
+     - 35, 21
+     - 27.0
+     - 54.7
      - -12.4
-     - 3.00
-     - 3.3e-5
-     - 2.7e-4
+     - 2.99
+     - 3.4e-5
+     - 2.3e-4
+     - 1.2e-5
      - 1.264
      - 1.11
      - 7.82
@@ -1366,10 +1393,11 @@ lies, so C_a's bottom plate lies 2 um from lna_core.
      - (302.0, 0.0)
      - drawn
    * - negr_pair
-     - 134.9 by 206.4
-     - (412.0, 90.0)
-     - drawn, mirrored top to bottom so that its x and y risers lie 63.6 um
-       above its lower edge
+     - 135.3 by 214.8
+     - (398.0, 90.0)
+     - drawn, mirrored top to bottom so that its x and y ports lie on its
+       left edge, 2.4 and 5.4 um above its lower edge, beside Ltrap's y
+       terminal
    * - lna_bias
      - 300.0 by 130.0
      - (0.0, 72.0)
@@ -1470,17 +1498,17 @@ outside, so the trap's loop keeps its 102 pH.
      - pair, Ltrap
      - TopMetal1
      - 3
-     - 170
-     - 170
-     - 17.0
+     - 64
+     - 64
+     - 6.4
    * - y_pair
      - y
      - pair, Ltrap
      - TopMetal1
      - 3
-     - 120
-     - 120
-     - 12.0
+     - 11
+     - 11
+     - 1.1
    * - pad
      - rf_in
      - pad, LB
@@ -1603,12 +1631,12 @@ outside, so the trap's loop keeps its 102 pH.
      - 3.5 each
 
 The trap's loop holds the cascode route, both coil leads and the bank's
-ground return, 102 um and 102 pH in all. The pair's leads are long because
-its x and y risers lie 48 um inside its left edge and the coil must sit
-beside the bank's x and y pins. They are outside the loop, in series with
-the pair's negative resistance, and moved the notch by 5 MHz at ss_cold.
-Their inductance resonates with the pair's capacitance near 16 GHz
-(section 1.25).
+ground return, 102 um and 102 pH in all. Ltrap's body lies above its
+terminals, between lna_bias and the pair. The pair's x and y ports are at
+its lower-left corner, beside Ltrap's y terminal, so its leads are 64 and
+11 um. They are outside the loop, in series with the pair's negative
+resistance. With the capacitance on x and y they form a mode far above the
+band, which must stay damped at every code (section 1.39).
 Q2's base decoupling (Cq2, 3 pF) sits beside Q2 inside lna_core, and the
 route from lna_bias reaches it through Rfeed (20 Ohm), so the route's
 inductance no longer rings with Q2's base (the design review, item Q1; the
@@ -1748,12 +1776,12 @@ highest noise figure 3.01 dB against 5 dB and the 4 dB stretch, worst S11
 ``make channels`` runs the trim search of the datasheet's trim procedure
 for the image of each channel from 36 to 64 at the five corners, 40 runs of
 benches/channel.sp, and writes build/channels/table.md. Its table is given in
-the datasheet (section 6), from the run of commit 0dc39b9 on 2026-12-24, which
-took about 19 minutes of CPU. Every channel met 35 dB, the lowest being
-49.8 dB (channel 60, ff_cold), and every cap code lay at least 11 codes from
-either end of the bank (channel 36, ff_cold). Channel 40's codes are those
-of the ac bench and channels 36 and 64's those of the channels bench in the
-sign-off of the same commit.
+the datasheet (section 6), from the run of commit c4af5ff on 2026-12-25, which
+took about 22 minutes of CPU. Every channel met 35 dB, the lowest being
+49.4 dB (channel 64, ss_cold), and every cap code lay at least 11 codes from
+either end of the bank (channel 36, ff_cold). At ss_hot channel 36 trims at
+tail code 27 of 31. Channel 40's codes are those of the ac bench, and
+channels 36 and 64's those of the channels bench, in the same commit.
 
 8.2 Rejection against image level
 ---------------------------------
@@ -1761,7 +1789,7 @@ sign-off of the same commit.
 ``make image-sweep`` runs the two_tone bench at tt and ff_cold with the
 image from -40 to -10 dBm in 5 dB steps, the wanted tone at -30 dBm, each
 run after its own trim at 3.50 GHz. The table below is from its run of
-commit 0dc39b9 on 2026-12-24, 14 runs of about 50 s of CPU each. The curve
+commit c4af5ff on 2026-12-25, 14 runs of about 60 s of CPU each. The curve
 is in the datasheet (section 4).
 
 .. list-table::
@@ -1773,50 +1801,49 @@ is in the datasheet (section 4).
      - ff_cold rejection
      - ff_cold wanted gain
    * - -40 dBm
-     - 56.8 dB
-     - 29.57 dB
-     - 54.8 dB
-     - 30.07 dB
+     - 55.9 dB
+     - 29.44 dB
+     - 55.8 dB
+     - 30.00 dB
    * - -35 dBm
-     - 56.3 dB
-     - 29.54 dB
-     - 53.6 dB
-     - 30.05 dB
-   * - -30 dBm
      - 55.5 dB
-     - 29.47 dB
-     - 50.7 dB
-     - 29.99 dB
+     - 29.41 dB
+     - 55.7 dB
+     - 29.98 dB
+   * - -30 dBm
+     - 54.9 dB
+     - 29.34 dB
+     - 54.1 dB
+     - 29.92 dB
    * - -25 dBm
-     - 53.2 dB
-     - 29.24 dB
-     - 45.3 dB
-     - 29.80 dB
+     - 53.0 dB
+     - 29.11 dB
+     - 48.2 dB
+     - 29.73 dB
    * - -20 dBm
-     - 49.5 dB
-     - 28.63 dB
-     - 39.0 dB
-     - 29.26 dB
+     - 49.9 dB
+     - 28.50 dB
+     - 40.7 dB
+     - 29.19 dB
    * - -15 dBm
-     - 46.0 dB
-     - 27.77 dB
-     - 33.9 dB
-     - 28.45 dB
+     - 46.8 dB
+     - 27.64 dB
+     - 35.0 dB
+     - 28.38 dB
    * - -10 dBm
-     - 41.6 dB
-     - 27.18 dB
-     - 30.4 dB
-     - 27.89 dB
+     - 42.4 dB
+     - 27.07 dB
+     - 31.1 dB
+     - 27.81 dB
 
 The rejection at ff_cold falls fastest, because the trap there trims at the
-lowest tail code (12) and the pair's reach is smallest. The large-image row
-(-20 dBm) holds 39.0 dB there, 4 dB above its limit, where the pair before
-section 1.36 read 34.5 dB. Above -20 dBm the rejection is no longer set by
-the pair alone. Q1's own compression sets in near the large-image row's
-level: the gain of the wanted tone is 1 dB below its small-signal figure
-with an image of -19.6 dBm at tt and -18.8 dBm at ff_cold, where the image
-asks Q1 for a peak current near its bias. With a -15 dBm image the
-rejection is 33.9 dB at ff_cold and 46.0 dB at tt.
+lowest tail code (14) and the pair's reach is smallest. The large-image row
+(-20 dBm) holds 40.7 dB there, 5.7 dB above its limit. Above -20 dBm the
+rejection is no longer set by the pair alone. Q1's own compression sets in
+near the large-image row's level: the gain of the wanted tone is 1 dB below
+its small-signal figure with an image of -19.7 dBm at tt and -18.8 dBm at
+ff_cold, where the image asks Q1 for a peak current near its bias. With a
+-15 dBm image the rejection is 35.0 dB at ff_cold and 46.8 dB at tt.
 
 8.3 Model against transistors on the channels
 ---------------------------------------------
@@ -1855,3 +1882,65 @@ every corner and channel, and within 0.27 dB on gain at 5.2 GHz.
      - 52.16 / 52.40
      - 53.19 / 53.33
      - 53.51 / 53.50
+
+9. Kicks above the band
+=======================
+
+The pair is a negative conductance far above the band, so every mode that
+it can see is kicked at every tail code. ``make kick-sweep`` runs
+benches/kick.sp, which trims the macro for one channel with the trim pins
+held by kit inverters on vdd (30 fF of route each), sets the codes, kicks
+the cascode node with 20 uA for 10 ps at a 1 ps largest step and compares
+the peak-to-peak of x - y over 22 to 24 ns with that over 4 to 6 ns. The
+table below is from its run of commit c4af5ff on 2026-12-25, 560 runs and
+about 806 minutes of CPU. It kicked every tail code from 0 to 31 at the cap
+codes that channels 36, 40 and 64 trim to at each corner. Each cell gives
+the cap code, the largest growth over the 32 tail codes and the tail code
+where it was read. Every ring decayed, the slowest at ss_hot, and the
+largest ring left over 22 to 24 ns was 1.4e-8 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Channel 36
+     - Channel 40
+     - Channel 64
+   * - tt
+     - 66, 1.9e-5 at 0
+     - 63, 1.8e-5 at 0
+     - 37, 1.8e-5 at 1
+   * - ss_cold
+     - 37, 2.4e-5 at 0
+     - 33, 2.5e-5 at 1
+     - 15, 2.3e-5 at 0
+   * - ss_hot
+     - 34, 4.2e-4 at 0
+     - 31, 4.2e-4 at 0
+     - 13, 4.0e-4 at 0
+   * - ff_cold
+     - 116, 1.5e-5 at 0
+     - 109, 1.6e-5 at 0
+     - 72, 2.1e-5 at 0
+   * - ff_hot
+     - 115, 2.6e-5 at 3
+     - 108, 2.7e-5 at 1
+     - 71, 2.9e-5 at 3
+
+The same run kicked the trimmed tail code and the one above for every
+channel from 36 to 64 at the five corners, 80 runs. The largest growth was
+3.4e-4 (channel 36 at ss_hot, tail code 27), and the rejection at the code
+above was at least 45.5 dB (channel 64 at ff_cold). With the trim pins held
+by gates the search trims within one code of the table of the datasheet's
+section 6, whose search drives them through 1 kOhm.
+
+A part trimmed at one temperature and held at another was run by the same
+bench. At ff MOS with bcs passives and HBT, 27 C, 1.80 V and 1.20 V, the
+search gives cap_trim 108 and tail_trim 16 for channel 40 and 115 and 16 for
+channel 36. Held at ff_cold (-40 C, 1.89 V, 1.26 V), those codes and the
+tail code above decayed after the kick (growth at most 2.6e-6 and 3.1e-6),
+with a rejection of 42.9 and 40.2 dB for channel 40 and 44.1 and 41.3 dB
+for channel 36, against 50.0 and 51.1 dB at ff_cold's own codes. These runs
+were made with ``signoff sim benches/kick_sweep.toml kick`` at the corner
+ff_room of that file and then at ff_cold with hold_cap, hold_tail and
+tail_step set, on commit c4af5ff.

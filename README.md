@@ -60,8 +60,11 @@ behavioural model, and "configured" marks the logic and flow rows.
 logic_bench counts the failures of the sequencer's bench on the RTL and on
 the synthesised netlist at gate level. powerdown_from_on is the project's
 own row for the current reached by powering down from on through the
-sequencer, and stability_kick the project's own row for the cascode node's
-ring after a kick with Q2's base route at 0.2 nH. The channel rows hold
+sequencer, stability_kick the project's own row for the cascode node's
+ring after a kick with Q2's base route at 0.2 nH, and kick_growth the
+project's own row for the growth of every mode up to 70 GHz after a small
+kick at the trimmed tail code and the one above, with the trim pins held by
+logic gates. The channel rows hold
 channels 36 and 64 (images 3.48 and 3.62 GHz) at their own trimmed codes,
 and large_image_rejection the rejection with the -30 dBm wanted tone and a
 -20 dBm image. The full table with its
@@ -121,7 +124,7 @@ The macro's ports are listed below. Logic inputs are 1.2 V CMOS levels.
 | rf_out | output | to the mixer input, AC coupled |
 | vcc, vdd, vss | supply | 1.8 V (cascode, bias, level shifters), 1.2 V (pair, trim, logic), ground |
 | clk | input | 40 MHz sequencer clock. It must run while enable is high and for at least 12 cycles after enable falls, or the amplifier stays on |
-| rst_n | input | asynchronous reset, active low, clears every enable at once |
+| rst_n | input | asynchronous reset, active low, clears every enable at once; held low until both vcc and vdd are up |
 | enable | input | asynchronous, 1 turns the amplifier on |
 | cap_trim[6:0] | input | static notch capacitor code |
 | tail_trim[4:0] | input | static pair current code |
@@ -146,6 +149,7 @@ make model-params  # model/params_tt.txt from the model bench at tt
 make flow          # the sequencer through the stock OpenROAD flow into build/flow
 make plots         # the datasheet's curves into doc/
 make channels      # the trim table of channels 36 to 64 at the five corners
+make kick-sweep    # a small kick at every tail code and every channel's codes, five corners
 make image-sweep   # rejection against image level at tt and ff_cold, and its curve
 make test          # build from source, unit tests, signoff run on signoff/*.toml, open items
 make release       # signoff run --release on signoff/*.toml: nothing may be open
@@ -167,7 +171,12 @@ current (cap code 0, tail code 31, design notes section 1.10). The
 pd_from_on bench powers the macro up and down through the sequencer in
 d_cosim, as the wakeup bench does, keeps the synthesised sequencer idle
 beside it on the same pins, and averages the current 2 to 3 us after
-bias_en falls (design notes, section 1.13).
+bias_en falls (design notes, section 1.13). The stability bench holds the
+trim pins with kit inverters on vdd, as the chip's logic will, and besides
+its enable cases kicks the cascode node with 20 uA for 10 ps at a 1 ps
+largest step at channel 40's and channel 36's trimmed codes and one tail
+code above each, comparing the ring on x - y over 22 to 24 ns with that over
+4 to 6 ns. The other benches drive the trim pins through 1 kOhm.
 
 The drawn cells (lna_core, notch_capbank, negr_pair) are simulated as
 extracted. The undrawn cells and the top level carry wire loads estimated
@@ -219,7 +228,10 @@ benches and the drawn core's core_gain bench at six crossings of the
 specification's ranges, `make montecarlo` runs the ac bench with 100
 fixed-seed mismatch samples at tt and ff_cold, `make pd-sweep` runs the
 pd bench over a grid of trim codes at ff_hot, `make channels` trims every
-channel from 36 to 64 at the five corners, and `make image-sweep` runs the
+channel from 36 to 64 at the five corners, `make kick-sweep` kicks every
+tail code at the cap codes of channels 36, 40 and 64, and the trimmed tail
+code and the one above of every channel, at the five corners, and
+`make image-sweep` runs the
 two_tone bench from -40 to -10 dBm of image at tt and ff_cold.
 
 The clean-clone `.ci/run` of commit 125d3e6 on 2026-12-24, the first with
