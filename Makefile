@@ -134,8 +134,9 @@ channels: all
 	cat build/channels/table.md; exit $$status
 
 # Ring growth after a small kick at every tail code at the cap codes of
-# channels 36, 40 and 64, and at the trimmed tail code and the one above for
-# every channel of the trim table
+# channels 36, 40 and 64, at the trimmed tail code and the one above for
+# every channel of the trim table, and there for channels 36 and 40 with the
+# trim pins tied to the rails through 1 Ohm and through 1 kOhm
 KICK_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
 KICK_TAILS   := $(shell seq -s, 0 31)
 
@@ -147,8 +148,12 @@ kick-sweep: all
 	signoff sim benches/kick_sweep.toml kick --corner $(KICK_CORNERS) --samples 0 -j $(JOBS) \
 	    --at channel=$(CHANNELS) --at tail_step=0,1 \
 	    --out build/kick_sweep/channels > build/kick_sweep/channels.log 2>&1 || status=1; \
-	grep -hE '^kick ' build/kick_sweep/tails.log build/kick_sweep/channels.log; \
-	cat build/kick_sweep/tails/spec/table.md build/kick_sweep/channels/spec/table.md; exit $$status
+	signoff sim benches/kick_sweep.toml kick --corner $(KICK_CORNERS) --samples 0 -j $(JOBS) \
+	    --at channel=36,40 --at tail_step=0,1 --at tie_ohms=1,1000 \
+	    --out build/kick_sweep/ties > build/kick_sweep/ties.log 2>&1 || status=1; \
+	grep -hE '^kick ' build/kick_sweep/tails.log build/kick_sweep/channels.log build/kick_sweep/ties.log; \
+	cat build/kick_sweep/tails/spec/table.md build/kick_sweep/channels/spec/table.md \
+	    build/kick_sweep/ties/spec/table.md; exit $$status
 
 # 100 fixed-seed mismatch samples of the ac bench at tt and ff_cold
 montecarlo: all

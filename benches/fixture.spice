@@ -9,11 +9,12 @@ Cin  in vss 200f
 .ends mixer_input
 
 * trim pins
-* Each pin is driven from the 1.2 V rail through 1 kOhm. The codes are the
-* global parameters cap_code and tail_code, so alterparam and reset retrim.
+* Each pin is driven from the 1.2 V rail through ohms, 1 kOhm unless the
+* instance sets it. The codes are the global parameters cap_code and
+* tail_code, so alterparam and reset retrim.
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
-.subckt trim_pins c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 vss
+.subckt trim_pins c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 vss ohms=1k
 Vc6  c6s vss {vdd_core*bit(cap_code, 64)}
 Vc5  c5s vss {vdd_core*bit(cap_code, 32)}
 Vc4  c4s vss {vdd_core*bit(cap_code, 16)}
@@ -26,18 +27,18 @@ Vt3  t3s vss {vdd_core*bit(tail_code, 8)}
 Vt2  t2s vss {vdd_core*bit(tail_code, 4)}
 Vt1  t1s vss {vdd_core*bit(tail_code, 2)}
 Vt0  t0s vss {vdd_core*bit(tail_code, 1)}
-Rc6  c6s c6 1k
-Rc5  c5s c5 1k
-Rc4  c4s c4 1k
-Rc3  c3s c3 1k
-Rc2  c2s c2 1k
-Rc1  c1s c1 1k
-Rc0  c0s c0 1k
-Rt4  t4s t4 1k
-Rt3  t3s t3 1k
-Rt2  t2s t2 1k
-Rt1  t1s t1 1k
-Rt0  t0s t0 1k
+Rc6  c6s c6 {ohms}
+Rc5  c5s c5 {ohms}
+Rc4  c4s c4 {ohms}
+Rc3  c3s c3 {ohms}
+Rc2  c2s c2 {ohms}
+Rc1  c1s c1 {ohms}
+Rc0  c0s c0 {ohms}
+Rt4  t4s t4 {ohms}
+Rt3  t3s t3 {ohms}
+Rt2  t2s t2 {ohms}
+Rt1  t1s t1 {ohms}
+Rt0  t0s t0 {ohms}
 .ends trim_pins
 
 * trim pins driven by logic

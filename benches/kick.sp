@@ -8,11 +8,13 @@ Zanotch kick bench: ring growth at one channel's codes
 .param cap_code=64 tail_code=16
 .param kick_current=0
 
-* channel, and codes that replace the search's
+* channel, codes that replace the search's, and the trim pins' drive
 * A code below 0 keeps the search's own. hold_cap and hold_tail give the
 * codes found at another corner, kick_tail the tail code kicked, and
-* tail_step a step from the trimmed or held tail code.
-.param channel=40 hold_cap=-1 hold_tail=-1 kick_tail=-1 tail_step=0
+* tail_step a step from the trimmed or held tail code. With tie_ohms above 0
+* the pins are tied to their levels through that resistance in place of the
+* logic gates.
+.param channel=40 hold_cap=-1 hold_tail=-1 kick_tail=-1 tail_step=0 tie_ohms=0
 .csparam channel_number={channel}
 .csparam wanted_hz={5e9 + 5e6*channel}
 .csparam image_hz={5e9 + 5e6*channel - 1.7e9}
@@ -42,7 +44,11 @@ Rsrc     src rf_in 50
 
 Xdut     rf_in rf_out vcc vdd 0 bias_en load_en negr_en
 +        c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 zanotch
+.if (tie_ohms > 0)
+Xtrim    c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 0 trim_pins ohms={tie_ohms}
+.else
 Xtrim    c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 vdd 0 trim_gates
+.endif
 Xmixer   rf_out 0 mixer_input
 
 * The csparams are read before the first analysis, while the constants are
