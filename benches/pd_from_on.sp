@@ -58,6 +58,12 @@ Cready      ready   0 10f
 * while its clock stays gated off.
 Xseq     clk rst_n 0 bias_idle load_idle negr_idle ready_idle vdd 0 sequencer
 
+* The operating point at ss and 85 C failed every gmin and source step with
+* the pair at the coil's terminals until the clock stop's nodes were given
+* their reset values as a starting guess, as in the pd bench (design notes,
+* section 1.40).
+.nodeset v(xseq.awake)=0 v(xseq.stay_awake)=0 v(xseq.stoppable_clk)=0 v(xseq.gated_clk)=0
+
 * quiet 50 Ohm source
 Vsrc     src 0 0
 Rsrc     src rf_in 50

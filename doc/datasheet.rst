@@ -288,12 +288,12 @@ tone at the channel's image into the pad, watching the image at the mixer
 input. With the 0.85 GHz IF and a low-side LO the image lies 1.7 GHz below
 the wanted channel, from 3.48 GHz (channel 36) to 3.62 GHz (channel 64).
 The codes are found at the temperature and supplies of use, because the
-table's tail codes move by two to three codes between -40 and 85 C. A code
-held from another temperature stays stable but gives up rejection. A fast
-part (ff MOS, bcs passives and HBT) trimmed at 27 C, 1.80 V and 1.20 V
-takes cap_trim 108 and tail_trim 16 for channel 40, and held at -40 C,
-1.89 V and 1.26 V those codes decay after a kick and give 42.9 dB of
-rejection, against 50.0 dB when trimmed there (design notes, section 9).
+table's tail codes move by up to three codes between -40 and 85 C, and a
+code held from another temperature gives up rejection. A fast part (ff MOS,
+bcs passives and HBT) trimmed at 27 C, 1.80 V and 1.20 V takes cap_trim 108
+and tail_trim 16 for channel 40. Held at -40 C, 1.89 V and 1.26 V, those
+codes and the tail code above still decay after a kick, with 42.9 dB of
+rejection against 50.0 dB when trimmed there (design notes, section 9).
 
 1. Set tail_trim to 16 and search cap_trim by bisection for the notch
    nearest the image. The bank's code steps are monotonic after extraction

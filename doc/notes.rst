@@ -957,6 +957,24 @@ from kit inverters and kicks the trimmed code and the one above of channels
 40 and 36 with a 1 ps step (the kick_growth row), and ``make kick-sweep``
 kicks every tail code (section 9).
 
+1.40 Power-down-from-on operating point at ss after the pair moved
+--------------------------------------------------------------------
+
+The first sign-off with the pair at the coil's terminals (section 1.39) lost
+the pd_from_on bench at ss_cold and ss_hot (85 C): dynamic and true gmin
+stepping and source stepping failed, and the transient operating point
+stopped with 'timestep too small'. The cut-down deck was the failing run's
+own deck with an operating point alone, which failed the same way. With
+negr_pair's earlier extracted netlist in its place it converged, with the
+pair's earlier lead lengths it still failed, and the two netlists differ
+only by a few fF of wiring, so the change had moved the Newton path. Without
+the idle synthesised sequencer it converged. A .nodeset giving the
+amplifier's nodes their power-down value (0 V) still failed, and the pd
+bench's .nodeset on the sequencer's clock stop nodes (awake, stay_awake,
+stoppable_clk and gated_clk at their reset value of 0 V, section 1.26)
+converged. The pd_from_on bench now carries that .nodeset, and read
+0.120 uA at ss_cold and ss_hot and 0.318 uA at tt.
+
 2. Noise contributions at ss_hot
 ================================
 
