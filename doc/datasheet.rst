@@ -304,7 +304,9 @@ rejection against 50.0 dB when trimmed there (design notes, section 9).
 
 Every tail code from 0 to 31 leaves a kick decaying at the cap codes of
 channels 36, 40 and 64 at the five corners, so the search may step through
-the whole DAC (design notes, section 9). This is the search that every
+the whole DAC. The trimmed code and the one above decay with the trim pins
+held by logic gates for every channel, and tied to the rails or driven
+through 1 kOhm for channels 36 and 40 (design notes, section 9). This is the search that every
 bench runs in its own deck, for the 5.2 GHz channel (channel 40, image
 3.50 GHz) unless the bench names another. The codes found for each channel
 from 36 to 64 at the five corners are listed below, from ``make channels``

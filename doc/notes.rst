@@ -1952,6 +1952,16 @@ above was at least 45.5 dB (channel 64 at ff_cold). With the trim pins held
 by gates the search trims within one code of the table of the datasheet's
 section 6, whose search drives them through 1 kOhm.
 
+The third part of ``make kick-sweep`` ties every trim pin to its level
+through 1 Ohm (rail ties) or through 1 kOhm in place of the gates, and kicks
+the trimmed tail code and the one above of channels 36 and 40 at the five
+corners, 40 runs. It was run on its own on commit dbad3ae on 2026-12-25,
+with the same command as the make target, in about 54 minutes of CPU. Every
+ring decayed, the slowest again at ss_hot (growth 3.4e-4 with rail ties at
+channel 36's trimmed code), and the rejection at the code above was at least
+46.0 dB. With the 1 kOhm ties the search gave the same codes and rejection
+as the ac and channels benches.
+
 A part trimmed at one temperature and held at another was run by the same
 bench. At ff MOS with bcs passives and HBT, 27 C, 1.80 V and 1.20 V, the
 search gives cap_trim 108 and tail_trim 16 for channel 40 and 115 and 16 for
