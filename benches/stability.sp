@@ -42,7 +42,7 @@ Rsrc     src rf_in 50
 Xdut     rf_in rf_out vcc vdd 0 bias_en load_en negr_en
 +        c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 zanotch
 * Logic gates hold the trim pins, since a 1 kOhm drive adds loss to the
-* pair's lead mode near 16.5 GHz through the bank switches' gates.
+* pair's lead mode through the bank switches' gates and can hide its growth.
 Xtrim    c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 vdd 0 trim_gates
 Xmixer   rf_out 0 mixer_input
 

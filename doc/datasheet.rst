@@ -139,7 +139,7 @@ npn13G2 devices the HBT corner.
 
 Every row of the specification, and the project's own rows, is listed below
 with its limit, its typical figure, its worst figure and where that was met,
-from the clean-clone ``.ci/run`` of commit 125d3e6 on 2026-12-24. The
+from the clean-clone ``.ci/run`` of commit 8062360 on 2026-12-25. The
 Netlist column is the sign-off's own label. "schematic" marks the transistor
 rows, simulated with the three drawn cells (lna_core, notch_capbank,
 negr_pair) as extracted (section 8) and the cells that are not drawn yet
@@ -446,8 +446,8 @@ by ``make model-params``.
 
 The model bench also runs the whole circuit's AC gain at 5.2 GHz at the same
 codes, in a separate simulation, and prints the difference as gain_error_db.
-Its figures at each corner are listed below, from the sign-off of commit
-0dc39b9 on 2026-12-24, run from the working tree. wakeup_us is the model's
+Its figures at each corner are listed below, from the clean-clone
+``.ci/run`` of commit 8062360 on 2026-12-25. wakeup_us is the model's
 time from enable to within 1 dB of its final gain. The block runs carry the
 same route estimates as the macro, and the pair's time constant is taken
 with the trap in place. The model's rejection for channels 36, 40 and 64
@@ -465,38 +465,38 @@ was within 0.5 dB of the circuit's at every corner, each at its own codes
      - Load supply tau
      - Pair tau
    * - tt
-     - 30.30
+     - 30.18
      - 0.12
-     - 56.57
-     - 0.363
+     - 56.27
+     - 0.362
      - 34.6 ns
-     - 5.2 ns
+     - 5.5 ns
    * - ss_cold
-     - 28.46
+     - 28.29
      - 0.03
-     - 54.05
+     - 54.40
      - 0.365
      - 43.1 ns
-     - 8.2 ns
+     - 7.9 ns
    * - ss_hot
-     - 27.03
+     - 26.84
      - 0.15
-     - 52.65
+     - 53.07
      - 0.366
      - 40.1 ns
-     - 7.1 ns
+     - 7.7 ns
    * - ff_cold
-     - 29.43
-     - 0.27
-     - 50.00
-     - 0.268
+     - 29.36
+     - 0.26
+     - 49.77
+     - 0.265
      - 29.9 ns
-     - 4.2 ns
+     - 4.6 ns
    * - ff_hot
-     - 28.72
+     - 28.64
      - 0.23
-     - 53.19
-     - 0.286
+     - 52.57
+     - 0.277
      - 28.2 ns
      - 4.2 ns
 
@@ -528,10 +528,11 @@ ring of dummy units. The bank's 127 unit capacitors of 3.6 um form one 16 by
 (four units of 16.8 um) beside it. The rest of the
 macro (the bias, the level shifters and the four coils) is not drawn yet.
 
-The size and wiring of each drawn cell are listed below, from ``signoff run
-signoff/trap.toml`` on commit 0dc39b9 on 2026-12-24, run from the working
-tree, with the device count of netgen's LVS report. Every cell has no DRC
-error in the kit's KLayout deck and matches its schematic in LVS.
+The size and wiring of each drawn cell are listed below, from the
+clean-clone ``.ci/run`` of commit 8062360 on 2026-12-25 (``signoff run
+signoff/trap.toml``), with the device count of the sign-off's LVS match.
+Every cell has no DRC error in the kit's KLayout deck and matches its
+schematic in LVS.
 
 .. list-table::
    :header-rows: 1
@@ -545,17 +546,17 @@ error in the kit's KLayout deck and matches its schematic in LVS.
      - 185.4 x 86.3 um
      - 16000 um2
      - 743.2 fF
-     - 39
+     - 26
    * - negr_pair
-     - 134.9 x 206.4 um
-     - 27835 um2
-     - 1499.0 fF
-     - 86
+     - 135.3 x 214.8 um
+     - 29066 um2
+     - 1499.2 fF
+     - 75
    * - lna_core
      - 126.0 x 70.0 um
      - 8820 um2
      - 138.6 fF
-     - 16
+     - 8
 
 Each cell also has a row of its own, simulated with that cell extracted and
 its fixture alone at the five corners, as listed below.
@@ -650,7 +651,7 @@ the clock gate back to stay_awake's clock pin, so the path from stay_awake
 into the clock stop and the clock gate's enable is not timed by the flow.
 It has most of a period for setup, and hold is met because stay_awake's
 clock arrives after the gate's, by reasoning rather than by timing.
-The flow's figures are listed below, from the clean-clone ``.ci/run`` of commit 125d3e6 on 2026-12-24. Both
+The flow's figures are listed below, from the clean-clone ``.ci/run`` of commit 8062360 on 2026-12-25. Both
 slacks are hold slacks; the setup slack is above 18 ns at both corners.
 
 .. list-table::
@@ -679,14 +680,14 @@ by ``signoff run signoff/trap.toml``. ``.ci/run`` runs both from a clean
 clone, and ``make release`` runs both again with ``--release``, which bars
 any open item.
 
-The clean-clone ``.ci/run`` of commit 125d3e6 on 2026-12-24 took 1315 s on
-8 cores, of which the macro's spec check took 1055 s and its fault runs
-198 s, and ended SIGNOFF PASS on both configurations; its figures are the
+The clean-clone ``.ci/run`` of commit 8062360 on 2026-12-25 took 1880 s on
+8 cores, of which the macro's spec check took 1564 s and its fault runs
+242 s, and ended SIGNOFF PASS on both configurations. Its figures are the
 ones quoted here unless a section names another run. It is the first run
-with the channel rows, the large-image row, the wider bank and the narrower
-pair. The macro's benches take about 135 minutes of CPU, one thread a run,
-so a machine with 2 cores is expected to need about 68 minutes for the spec
-check. ``make release`` was not run on this commit.
+with the pair at the trap coil's terminals and the stability bench's small
+kicks. The macro's benches take about 203 minutes of CPU, one thread a run,
+so a machine with 2 cores is expected to need about 102 minutes for the
+spec check. ``make release`` was not run on this commit.
 
 Four faults are planted as patches and each must be caught. The table
 below gives what caught each in that run.
@@ -699,13 +700,13 @@ below gives what caught each in that run.
      - Figure under the fault
    * - the pair wired diode-connected, in schematic and layout
      - image_rejection
-     - 17.1 dB at ff_cold
+     - 17.4 dB at ff_cold
    * - the load tank's capacitor doubled, in schematic and layout
      - gain
-     - 10.2 dB at ss_hot
+     - 10.1 dB at ss_hot
    * - the load tank's capacitor doubled, in schematic and layout
      - model_gain
-     - 10.4 dB at ss_hot
+     - 10.2 dB at ss_hot
    * - the pair's cross-coupling swapped in its layout script
      - LVS of negr_pair
      - devices wired differently
@@ -715,12 +716,12 @@ below gives what caught each in that run.
 
 No row is open and the list of open items (signoff/pending) is empty.
 The project's own rows for the channels (channel36_rejection,
-channel64_rejection and the two code margins) and for a large image
-(large_image_rejection) are met at the five corners.
+channel64_rejection and the two code margins), for a large image
+(large_image_rejection) and for the small kicks (kick_growth) are met at
+the five corners.
 powerdown_from_on, the project's own row for the power-down current reached
 from on through the sequencer, is met at the five corners at 85 C, at
-0.32 uA at tt and 1.15 uA at ff, up from 0.22 and 0.89 uA with the wider
-pair (design notes, section 1.36). What the sign-off does not cover yet is
+0.32 uA at tt and 1.15 uA at ff. What the sign-off does not cover yet is
 named in sections 1 and 8 and in the design notes (section 7): lna_bias
 and the level shifters are simulated from their schematics with wire loads
 estimated from a floorplan rather than extracted, the inductance of every

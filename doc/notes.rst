@@ -1304,7 +1304,7 @@ gives the worst sample of each figure.
 
 The time of one run of each of the longest benches, and of the two benches
 of the channels and the large image, is listed below for each corner, from
-the clean-clone ``.ci/run`` of commit 125d3e6 on 2026-12-24, read from the
+the clean-clone ``.ci/run`` of commit 8062360 on 2026-12-25, read from the
 times of each run's files. Every run used one thread and the runs shared the
 8 cores, eight at a time. The pd_from_on bench runs at 85 C, and the wakeup
 bench to 0.8 us (section 3) with its steps held to 20 ps (section 1.38).
@@ -1313,54 +1313,64 @@ bench to 0.8 us (section 3) with its steps held to 20 ps (section 1.38).
    :header-rows: 1
 
    * - Corner
+     - stability
      - wakeup
      - swing
      - pd_from_on
      - channels
      - two_tone
    * - tt
-     - 7.5 min
-     - 5.0 min
-     - 2.9 min
-     - 1.0 min
-     - 0.8 min
-   * - ss_cold
-     - 7.6 min
-     - 5.3 min
-     - 2.8 min
-     - 1.0 min
-     - 0.8 min
-   * - ss_hot
-     - 7.2 min
-     - 4.9 min
+     - 6.1 min
+     - 7.7 min
+     - 4.3 min
      - 2.7 min
-     - 1.2 min
+     - 1.0 min
+     - 0.7 min
+   * - ss_cold
+     - 6.2 min
+     - 7.7 min
+     - 4.8 min
+     - 2.5 min
+     - 1.0 min
+     - 0.7 min
+   * - ss_hot
+     - 6.0 min
+     - 7.7 min
+     - 4.3 min
+     - 2.7 min
+     - 1.3 min
      - 0.8 min
    * - ff_cold
-     - 7.6 min
-     - 5.2 min
-     - 3.0 min
-     - 1.1 min
-     - 0.9 min
-   * - ff_hot
-     - 7.7 min
-     - 5.2 min
-     - 3.0 min
+     - 6.5 min
+     - 8.1 min
+     - 4.9 min
+     - 2.8 min
      - 1.2 min
      - 0.9 min
+   * - ff_hot
+     - 6.9 min
+     - 7.8 min
+     - 4.9 min
+     - 2.6 min
+     - 1.4 min
+     - 1.0 min
 
-The macro's benches took 137 minutes in all: wakeup 38, stability 29 (five
-corners and ten samples at 1.8 to 2.1 minutes each, with the kick case),
-swing 26, pd_from_on 14, ac 7.7 (fifteen runs), model 7.0 (its own wall
-time, 1.2 to 1.7 minutes a corner, with two ngspice at a time for the
-circuit's three trim searches), channels 5.4, two_tone 4.1, pd 2.9, iip3
-1.7, logic 0.9 and flow 1.0. The spec check took 1055 s on 8 cores in that
-run and the fault runs 198 s, and the whole ``.ci/run`` 1315 s. Before the
-channel and large-image benches (the clean-clone run of commit 94faf9f) the
-benches took 125 minutes and the run 1200 s.
+The macro's benches took 203 minutes in all: stability 94 (five corners and
+ten samples at 5.8 to 6.9 minutes each, with the search for channel 36 and
+the six kicks), wakeup 39, swing 23, pd_from_on 13, ac 8.3 (fifteen runs),
+model 8.0 (its own wall time, 1.5 to 1.8 minutes a corner, with two ngspice
+at a time for the circuit's three trim searches), channels 5.9, two_tone
+4.1, pd 3.4, iip3 1.9, flow 1.4 and logic 0.8. The spec check took 1564 s on
+8 cores in that run and the fault runs 242 s, and the whole ``.ci/run``
+1880 s, about a minute and a half over the specification's aim of 30
+minutes. The four small kicks at 1 ps and the second search add about 4.5
+minutes to each of the stability bench's fifteen runs. Before them (the clean-clone run of commit
+125d3e6) the benches took 137 minutes and the run 1315 s. A machine with 2
+cores is expected to need about 102 minutes for the spec check and about
+110 minutes for ``.ci/run``.
 
-The wakeup runs read wakeup_us 0.38, 0.39, 0.38, 0.21 and 0.21 us and
-rejection_at_ready_db 47.71, 46.02, 46.56, 42.45 and 43.39 dB at tt, ss_cold,
+The wakeup runs read wakeup_us 0.38, 0.38, 0.38, 0.21 and 0.21 us and
+rejection_at_ready_db 47.69, 44.60, 46.06, 43.14 and 44.97 dB at tt, ss_cold,
 ss_hot, ff_cold and ff_hot, with ready_us 0.462 us at each. In the run of
 commit 94faf9f, with the wider pair, the pair raised the gain at 5.2 GHz
 by 1.09 dB at tt (the model's share with the pair on against off), so the
@@ -1868,10 +1878,10 @@ ff_cold, where the image asks Q1 for a peak current near its bias. With a
 
 The model bench trims the whole circuit for channels 40, 36 and 64 and
 compares the model's rejection at each channel's own codes with the
-circuit's. The table below is from the sign-off of commit 0dc39b9 (run from
-the working tree, not a clean clone). Each cell gives the model's rejection
-and the circuit's, in dB. The model is within 0.5 dB of the transistors at
-every corner and channel, and within 0.27 dB on gain at 5.2 GHz.
+circuit's. The table below is from the clean-clone ``.ci/run`` of commit
+8062360 on 2026-12-25. Each cell gives the model's rejection and the
+circuit's, in dB. The model is within 0.45 dB of the transistors at every
+corner and channel, and within 0.26 dB on gain at 5.2 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -1881,25 +1891,25 @@ every corner and channel, and within 0.27 dB on gain at 5.2 GHz.
      - Channel 40
      - Channel 64
    * - tt
-     - 55.79 / 55.81
-     - 56.57 / 56.47
-     - 54.62 / 54.26
+     - 55.75 / 55.79
+     - 56.27 / 56.72
+     - 53.37 / 53.25
    * - ss_cold
-     - 56.19 / 56.44
-     - 54.05 / 53.55
-     - 51.15 / 50.82
+     - 54.50 / 54.83
+     - 54.40 / 53.96
+     - 49.81 / 49.42
    * - ss_hot
-     - 55.83 / 56.09
-     - 52.65 / 52.85
-     - 53.09 / 53.12
+     - 53.15 / 53.36
+     - 53.07 / 53.23
+     - 49.97 / 50.16
    * - ff_cold
-     - 50.50 / 50.76
-     - 50.00 / 50.42
-     - 50.52 / 50.79
+     - 50.79 / 51.06
+     - 49.77 / 49.96
+     - 49.84 / 49.93
    * - ff_hot
-     - 52.16 / 52.40
-     - 53.19 / 53.33
-     - 53.51 / 53.50
+     - 51.99 / 52.25
+     - 52.57 / 52.72
+     - 51.84 / 51.86
 
 9. Kicks above the band
 =======================
